@@ -1,0 +1,48 @@
+# lombal build, tests and sign-off
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+BENCH ?= function
+CORNER ?= tt
+
+.PHONY: all netlist typical sim signoff test check gmid clean
+
+all: netlist
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+# Several xschem runs that start together need an undo buffer in memory and a folder under HOME.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*"; exit 1; }
+
+# SIMULATION
+typical: netlist
+	signoff sim signoff/lombal.toml function --corner tt
+
+sim: netlist
+	signoff sim signoff/lombal.toml $(BENCH) --corner $(CORNER)
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# TESTS
+test:
+	tclsh tests/all.tcl
+
+check: signoff test
+
+# DESIGN AIDS
+gmid:
+	tclsh scripts/gmid.tcl build/gmid
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+* lombal ac: gain in both ranges over 0.4 to 2.5 GHz
+.include common.spice
+
+vsrc src 0 dc 0 ac 1
+xsource src rfin 0 lombal_source cblock=1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* HIGH RANGE
+op
+if v(xlna.xref.nr) < 0.03
+  echo "error: the bias reference is off at the operating point"
+  quit 1
+end
+echo "core operating point, high range: device vds vdsat ids"
+foreach device xmcg1 xmcg2 xmcg3 xmcg4 xmcs1 xmcs2 xmcs3 xmcs4 xmcs5 xmcs6 xmcs7 xmcs8 xmcs9 xmcs10 xmcs11 xmcs12 xmcs13 xmcs14 xmcs15 xmcs16 xmcasc
+  let vds_now = @n.xlna.xcore.{$device}.nsg13_lv_nmos[vds]
+  let vdsat_now = @n.xlna.xcore.{$device}.nsg13_lv_nmos[vdss]
+  let ids_now = @n.xlna.xcore.{$device}.nsg13_lv_nmos[ids]
+  echo "op $device $&vds_now $&vdsat_now $&ids_now"
+end
+echo "bias nodes, high range: vb_cg vb_cs vb_casc vb_sf vb_sink rf_in out_cg out_cs out_p"
+echo "bias $&v(xlna.vb_cg) $&v(xlna.vb_cs) $&v(xlna.vb_casc) $&v(xlna.vb_sf) $&v(xlna.vb_sink) $&v(rf_in) $&v(xlna.out_cg) $&v(xlna.out_cs) $&v(out_p)"
+
+* Mixer switches conducting on each output, counted from the operating point.
+let switches_on_p = 0
+foreach device xmip1 xmin1 xmqp1 xmqn1
+  let overdrive = @n.xlna.xmixer.{$device}.nsg13_lv_nmos[vgs] - @n.xlna.xmixer.{$device}.nsg13_lv_nmos[vth]
+  if overdrive > 0.2
+    let switches_on_p = switches_on_p + 1
+  end
+end
+let switches_on_n = 0
+foreach device xmip2 xmin2 xmqp2 xmqn2
+  let overdrive = @n.xlna.xmixer.{$device}.nsg13_lv_nmos[vgs] - @n.xlna.xmixer.{$device}.nsg13_lv_nmos[vth]
+  if overdrive > 0.2
+    let switches_on_n = switches_on_n + 1
+  end
+end
+let switches_on_min = switches_on_p
+if switches_on_n < switches_on_p
+  let switches_on_min = switches_on_n
+end
+echo "switches_on_min = $&switches_on_min"
+
+ac dec 40 1e8 5e9
+let gain_high = (v(out_p) - v(out_n)) / v(rfin)
+
+* LOW RANGE
+alter vhi dc=0
+op
+ac dec 40 1e8 5e9
+let gain_low = (v(out_p) - v(out_n)) / v(rfin)
+let gain_high = ac1.gain_high
+wrdata ac.txt gain_high gain_low
+.endc
+.end

@@ -1,0 +1,83 @@
+Design review
+=============
+
+Before any design work the plan was held against the requirements, and concrete cases were worked
+through it without simulation. Each finding came with a failing case. The table keeps each
+finding, its severity, the fix now in the design, and the bench or run in this project that covers it.
+A finding whose cover needs the corners, the mismatch run or the model says so; those runs are part of
+the signed-off configuration, and what they still miss is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A CG of 2 x 10 um at 1 mA runs at 50 uA/um, gm/Id under 10 and gm+gmb at most 12 mS, so Rin is 75 to 89 ohm and the core gain is 3 to 6 dB low.
+     - fatal
+     - Every device sized by gm/Id from the kit's curves. The CG is 4 units of 25 um at 12 uA/um (gm/Id 12), 1.2 mA, gm+gmb 16 mS.
+     - ``make gmid`` tables; the ``ac`` and ``sparam`` benches at tt (gain and S11 rows).
+   * - R2
+     - A CS drop of gm2 R2 / (gm/Id) with 0.15 V overdrive puts out_cs at 0.12 to 0.26 V at ss_hot, in triode.
+     - fatal
+     - The CS runs at the CG's current density, so its drop matches the CG's. out_cs sits at 0.60 V and the CS Vds is 0.27 V against a Vdsat of 0.17 V at tt.
+     - The ``ac`` bench prints Vds, Vdsat and Id of every core device at each corner.
+   * - R3
+     - gm ro is only 15 to 20 at L 0.13 um, so the branch gains, Rin and a plain R/4 range step all shrink.
+     - serious
+     - Budgets use R in parallel with ro. The CS is cascoded. The low-range segments were set from simulated loaded gains.
+     - ``ac`` (step rows) and ``sparam`` (S11 rows) at every corner.
+   * - R4
+     - The high range rolls off at 2.7 to 3.7 GHz and the low range does not, so the step at 2.5 GHz falls to 7 to 9.6 dB.
+     - fatal
+     - Trim capacitors Ct (0.4 pF cap_cmim) are grounded onto out_cg and out_cs by NMOS switches in the low range. The switch capacitances were counted, and the range switches were sized down after they showed in the 2.5 GHz gain.
+     - ``ac`` step_min_db and step_max_db at every corner.
+   * - R5
+     - A 28 mS follower into a 20 um switch and 5 pF loses 4.5 to 6.2 dB, so the high-range gain falls under 14 dB at ss_hot.
+     - serious
+     - Mixer switches are 8 um with 2 pF baseband capacitors. Each follower loads two switches, because the I and Q switches of an output are both held on. In the first tt runs the followers and mixer lost 3.7 dB at 0.4 GHz and 5.4 dB at 2.5 GHz, more than the budget, and the margin was moved into the core loads.
+     - ``ac`` gain_high_min_db at every corner.
+   * - R6
+     - vb_sf needs 1.02 to 1.07 V at ss_cold while the PMOS mirror tops out near 0.95 V.
+     - serious
+     - The follower output sits at 0.25 V, so vb_sf is 0.90 V at tt (ac bench). The sinks run 15 um fingers matched to their replica.
+     - ``startup`` and ``function`` at ss_cold.
+   * - R7
+     - A CG replica resistor of k x RB for a two-unit core leaves vb_cg 0.15 V low.
+     - serious
+     - The replica resistor is (CG units x k) x RB, and the replica drain sits near the core's CG drain voltage.
+     - ``balance`` rows and ``function_typical`` at tt.
+   * - R8
+     - With the CS Miller capacitance, rf_in carries 0.9 to 1.3 pF and S11 reaches -7.7 to -8.8 dB at 2.5 GHz.
+     - serious
+     - The CS is cascoded. The CG and CS gate capacitance, the cascoded Cgd and the pad are all in the benches.
+     - ``sparam`` s11_high_max_db at every corner.
+   * - R9
+     - The noise budget left out the growth of the CS term and the CG residue, so NF at ss_hot and 2.5 GHz is 4.0 to 4.6 dB.
+     - serious
+     - n = 4 was taken in place of 3. The ``noise`` bench runs first at ss_hot in the corner work. The kit's rsil and PSP devices were shown to make noise in .noise.
+     - ``noise`` nf_high_max_db at every corner; ``tests/noise_models.test`` (rsil against 4kTR within 2%, sg13_lv_nmos gamma 0.84).
+   * - R10
+     - Toggling hi_gain steps the follower gates by 0.36 to 0.5 V and cuts them off for about 100 ns.
+     - minor
+     - The ``function`` bench reads the high range first, drops hi_gain at 30 ns and reads the low range at 240 ns, after five follower-gate time constants.
+     - ``function`` bench.
+   * - R11
+     - A 1 uF block charges with a 100 us time constant in a transient, and a source at temp=290 sits at 563 K.
+     - minor
+     - Transients start from the operating point with a 50 pF block. The source resistor has temp=16.85 (Celsius).
+     - ``power``, ``function`` and ``noise`` benches.
+   * - R12
+     - The CPU table counted a model mismatch sample at 3 s where each is a full model run.
+     - minor
+     - The table was recounted. The model is not built yet, so its CPU time is not measured.
+     - Not covered yet: the model bench is on the pending list.
+   * - L1
+     - The benches held only lo_ip on, so each follower drove one switch. That is a non-overlapping 25% LO, which the pins never state. Ordinary 50% quadrature phases keep one I and one Q switch on at every instant. With both on, gain_high_min_db is 1.4 dB lower at tt than with lo_ip alone.
+     - serious
+     - Every bench holds lo_ip and lo_qp at vdd, so each output drives two switches, and the followers and core are sized for that load. The pin table states the LO that the design is sized for.
+     - The shared bench LO in every bench; the own row mixer_load, which counts the switches conducting on each output in the ``ac`` operating point; ``ac`` gain_high_min_db.
