@@ -37,8 +37,8 @@ prints.
 | s11_high | at most -8 dB | -10.62 dB | -9.54 dB (ff_cold) | met |
 | s11_low | at most -8 dB | -12.85 dB | -10.40 dB (ff_cold) | met |
 | nf_high, worst over the band | at most 4.5 dB | 4.13 dB | 4.73 dB (ss_hot) | pending |
-| balance_amplitude, 20 mismatch samples | at most 1.5 dB | 1.26 dB | 1.58 dB (ss_hot) | pending |
-| balance_phase, 20 mismatch samples | at most 10 deg | 2.6 deg | 6.4 deg (ss_cold) | met |
+| balance_amplitude, worst of 20 mismatch samples | at most 1.5 dB | 1.08 dB | 1.58 dB (ss_hot) | pending |
+| balance_phase, worst of 20 mismatch samples | at most 10 deg | 3.4 deg | 6.4 deg (ss_cold) | met |
 | k_high, k_low | above 1 | 57.5, 830 | 46.8 (ss_hot), 695 (ss_hot) | met |
 | delta_high, delta_low | below 1 | 0.60, 0.60 | 0.62, 0.63 (ff_cold) | met |
 | startup_10ns, startup_10us | 0.95 to 1.05 | 1.000, 1.000 | 1.000 | met |
