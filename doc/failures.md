@@ -1,7 +1,9 @@
 # Design failures
 
-Each entry is a failure met while the circuit was built, with its cause and the fix. Figures come from
-ngspice runs at tt, 1.2 V, 27 C, unless an entry says otherwise.
+Each entry is a failure met while the circuit was built, with its cause and the fix. The figures come
+from the sizing runs made at tt, 1.2 V, 27 C while each block was built. Those decks were scratch work
+and are not kept, so the figures are a record of the design steps, not signed-off results. The
+schematic figures of the finished circuit are in the README.
 
 ## CS branch gain half of the budget
 The first core had a 20 x 20 um cap_cmim as Cc2, about 0.6 pF. The CS gate then saw a divider of 0.85 and
