@@ -7,6 +7,10 @@ finding, its severity, the fix now in the design, and the bench or run in this p
 A finding whose cover needs the corners, the mismatch run or the model says so; those runs are part of
 the signed-off configuration, and what they still miss is on the pending list.
 
+The figures of a failing case are the hand estimates made against the first plan. Figures in the fix
+column name the run that made them. Bench figures are from the schematic netlists with estimated wire
+loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch decks that are not kept.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -19,12 +23,12 @@ the signed-off configuration, and what they still miss is on the pending list.
    * - R1
      - A CG of 2 x 10 um at 1 mA runs at 50 uA/um, gm/Id under 10 and gm+gmb at most 12 mS, so Rin is 75 to 89 ohm and the core gain is 3 to 6 dB low.
      - fatal
-     - Every device sized by gm/Id from the kit's curves. The CG is 4 units of 25 um at 12 uA/um (gm/Id 12), 1.2 mA, gm+gmb 16 mS.
+     - Every device sized by gm/Id from the kit's curves. The CG is 4 units of 25 um at 12 uA/um (gm/Id 12) and 1.2 mA (``ac`` operating-point print), with gm+gmb 16 mS (sizing runs).
      - ``make gmid`` tables; the ``ac`` and ``sparam`` benches at tt (gain and S11 rows).
    * - R2
      - A CS drop of gm2 R2 / (gm/Id) with 0.15 V overdrive puts out_cs at 0.12 to 0.26 V at ss_hot, in triode.
      - fatal
-     - The CS runs at the CG's current density, so its drop matches the CG's. out_cs sits at 0.60 V and the CS Vds is 0.27 V against a Vdsat of 0.17 V at tt.
+     - The CS runs at the CG's current density, so its drop matches the CG's. out_cs sits at 0.60 V and the CS Vds is 0.27 V against a Vdsat of 0.17 V at tt (``ac`` operating-point print).
      - The ``ac`` bench prints Vds, Vdsat and Id of every core device at each corner.
    * - R3
      - gm ro is only 15 to 20 at L 0.13 um, so the branch gains, Rin and a plain R/4 range step all shrink.
@@ -39,12 +43,12 @@ the signed-off configuration, and what they still miss is on the pending list.
    * - R5
      - A 28 mS follower into a 20 um switch and 5 pF loses 4.5 to 6.2 dB, so the high-range gain falls under 14 dB at ss_hot.
      - serious
-     - Mixer switches are 8 um with 2 pF baseband capacitors. Each follower loads two switches, because the I and Q switches of an output are both held on. In the first tt runs the followers and mixer lost 3.7 dB at 0.4 GHz and 5.4 dB at 2.5 GHz, more than the budget, and the margin was moved into the core loads.
+     - Mixer switches are 8 um with 2 pF baseband capacitors. Each follower loads two switches, because the I and Q switches of an output are both held on. In the sizing runs at tt the followers and mixer lost 3.7 dB at 0.4 GHz and 5.4 dB at 2.5 GHz, more than the budget, and the margin was moved into the core loads.
      - ``ac`` gain_high_min_db at every corner.
    * - R6
      - vb_sf needs 1.02 to 1.07 V at ss_cold while the PMOS mirror tops out near 0.95 V.
      - serious
-     - The follower output sits at 0.25 V, so vb_sf is 0.90 V at tt (ac bench). The sinks run 15 um fingers matched to their replica.
+     - The follower output sits at 0.25 V, so vb_sf is 0.90 V at tt (``ac`` bias print). The sinks run 15 um fingers matched to their replica.
      - ``startup`` and ``function`` at ss_cold.
    * - R7
      - A CG replica resistor of k x RB for a two-unit core leaves vb_cg 0.15 V low.
@@ -77,7 +81,7 @@ the signed-off configuration, and what they still miss is on the pending list.
      - The table was recounted. The model is not built yet, so its CPU time is not measured.
      - Not covered yet: the model bench is on the pending list.
    * - L1
-     - The benches held only lo_ip on, so each follower drove one switch. That is a non-overlapping 25% LO, which the pins never state. Ordinary 50% quadrature phases keep one I and one Q switch on at every instant. With both on, gain_high_min_db is 1.4 dB lower at tt than with lo_ip alone.
+     - The benches held only lo_ip on, so each follower drove one switch. That is a non-overlapping 25% LO, which the pins never state. Ordinary 50% quadrature phases keep one I and one Q switch on at every instant. With both on, gain_high_min_db is 1.4 dB lower at tt than with lo_ip alone (``signoff sim`` of ``ac`` at tt on the schematic, once with lo_qp held at 0 in a local copy of the bench LO that was not kept).
      - serious
      - Every bench holds lo_ip and lo_qp at vdd, so each output drives two switches, and the followers and core are sized for that load. The pin table states the LO that the design is sized for.
      - The shared bench LO in every bench; the own row mixer_load, which counts the switches conducting on each output in the ``ac`` operating point; ``ac`` gain_high_min_db.

@@ -68,7 +68,7 @@ gm/Id tables under build/gmid, a design aid).
 | pin | kind | use |
 |---|---|---|
 | vdd, vss | supply | 1.2 V, from 1.08 to 1.32 V |
-| rf_in | RF input | from the pad; its DC is about 0.21 V, set by RB, so the board source must be AC-coupled |
+| rf_in | RF input | from the pad; its DC is about 0.21 V at tt (ac bench), set by RB, so the board source must be AC-coupled |
 | hi_gain | static CMOS | 1 selects the high range, 0 the low range |
 | lo_ip, lo_in, lo_qp, lo_qn | mixer gates | the benches hold lo_ip and lo_qp at vdd and the others at 0 |
 | out_p, out_n | RF output | the mixer's RF terminals, where gain is taken |
@@ -76,7 +76,8 @@ gm/Id tables under build/gmid, a design aid).
 
 The followers are sized for an I and a Q switch conducting together on each output, which is what a
 50% quadrature LO presents. A non-overlapping 25% LO loads each output with one switch at a time and
-gives about 1.4 dB more gain at 2.5 GHz (ac bench at tt).
+gives about 1.4 dB more gain at 2.5 GHz. That figure is from one `signoff sim` of the ac bench at tt on
+the schematic, with lo_qp held at 0 in a local copy of the bench LO that was not kept.
 
 ## Layout of the project
 
