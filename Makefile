@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist typical sim signoff test check gmid clean
+.PHONY: all netlist typical sim signoff test check gmid oppoint clean
 
 all: netlist
 
@@ -43,6 +43,11 @@ check: signoff test
 # DESIGN AIDS
 gmid:
 	tclsh scripts/gmid.tcl build/gmid
+
+# Per-device operating point on the schematic, which the judged benches cannot read once the core is extracted.
+oppoint: netlist
+	signoff sim aids/lombal_aids.toml oppoint --schematic --corner $(CORNER)
+	@grep -vE '^(Doing analysis|Using SPARSE|Note:|No\. of Data|Warning|[[:space:]]*$$)' build/signoff/lombal_aids.sim.oppoint/spec/oppoint/$(CORNER)/run.log
 
 clean:
 	rm -rf build

@@ -14,13 +14,6 @@ if v(xlna.xref.nr) < 0.03
   echo "error: the bias reference is off at the operating point"
   quit 1
 end
-echo "core operating point, high range: device vds vdsat ids"
-foreach device xmcg1 xmcg2 xmcg3 xmcg4 xmcs1 xmcs2 xmcs3 xmcs4 xmcs5 xmcs6 xmcs7 xmcs8 xmcs9 xmcs10 xmcs11 xmcs12 xmcs13 xmcs14 xmcs15 xmcs16 xmcasc
-  let vds_now = @n.xlna.xcore.{$device}.nsg13_lv_nmos[vds]
-  let vdsat_now = @n.xlna.xcore.{$device}.nsg13_lv_nmos[vdss]
-  let ids_now = @n.xlna.xcore.{$device}.nsg13_lv_nmos[ids]
-  echo "op $device $&vds_now $&vdsat_now $&ids_now"
-end
 echo "bias nodes, high range: vb_cg vb_cs vb_casc vb_sf vb_sink rf_in out_cg out_cs out_p"
 echo "bias $&v(xlna.vb_cg) $&v(xlna.vb_cs) $&v(xlna.vb_casc) $&v(xlna.vb_sf) $&v(xlna.vb_sink) $&v(rf_in) $&v(xlna.out_cg) $&v(xlna.out_cs) $&v(out_p)"
 

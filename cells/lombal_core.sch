@@ -10,8 +10,7 @@ C {iopin.sym} -400 -540 0 0 {name=p3 lab=rf_in}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=vb_cg}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=vb_cs}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=vb_casc}
-C {iopin.sym} -400 -420 0 0 {name=p7 lab=mid_cg}
-C {iopin.sym} -400 -390 0 0 {name=p8 lab=mid_cs}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=hi_gain}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=out_cg}
 C {iopin.sym} -400 -330 0 0 {name=p10 lab=out_cs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCG1 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -272,3 +271,57 @@ C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CDCASC model=cap_cmim w=40e-6 l=40
 C {lab_pin.sym} 1400 570 0 1 {name=l177 sig_type=std_logic lab=vb_casc}
 C {lab_pin.sym} 1400 630 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {cascode gate decoupling 2.4 pF} 1440 550 0 0 0.2 0.2 {}
+T {RANGE SWITCH} 0 1730 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1930 0 0 {name=MI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1900 0 1 {name=lsw1 sig_type=std_logic lab=hi_n}
+C {lab_pin.sym} -20 1930 0 0 {name=lsw2 sig_type=std_logic lab=hi_gain}
+C {lab_pin.sym} 20 1960 0 1 {name=lsw3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1930 0 1 {name=lsw4 sig_type=std_logic lab=vdd}
+T {static buffer: minimum inverters, the pin never toggles in use} 40 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 1 {name=lsw5 sig_type=std_logic lab=hi_n}
+C {lab_pin.sym} -20 2080 0 0 {name=lsw6 sig_type=std_logic lab=hi_gain}
+C {lab_pin.sym} 20 2110 0 1 {name=lsw7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2080 0 1 {name=lsw8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1930 0 0 {name=MI2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1900 0 1 {name=lsw9 sig_type=std_logic lab=hi_buf}
+C {lab_pin.sym} 180 1930 0 0 {name=lsw10 sig_type=std_logic lab=hi_n}
+C {lab_pin.sym} 220 1960 0 1 {name=lsw11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1930 0 1 {name=lsw12 sig_type=std_logic lab=vdd}
+T {second stage drives the 150 um of switch gates} 240 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2080 0 0 {name=MI2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2050 0 1 {name=lsw13 sig_type=std_logic lab=hi_buf}
+C {lab_pin.sym} 180 2080 0 0 {name=lsw14 sig_type=std_logic lab=hi_n}
+C {lab_pin.sym} 220 2110 0 1 {name=lsw15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2080 0 1 {name=lsw16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=30u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1900 0 1 {name=lsw17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1930 0 0 {name=lsw18 sig_type=std_logic lab=hi_buf}
+C {lab_pin.sym} 520 1960 0 1 {name=lsw19 sig_type=std_logic lab=mid_cg}
+C {lab_pin.sym} 520 1930 0 1 {name=lsw20 sig_type=std_logic lab=vdd}
+T {shorts R1b in the low range: Ron well under R1a, small enough that its drain adds little to mid_cg} 540 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=120u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1900 0 1 {name=lsw21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1930 0 0 {name=lsw22 sig_type=std_logic lab=hi_buf}
+C {lab_pin.sym} 720 1960 0 1 {name=lsw23 sig_type=std_logic lab=mid_cs}
+C {lab_pin.sym} 720 1930 0 1 {name=lsw24 sig_type=std_logic lab=vdd}
+T {shorts R2b: 4x MSW1 to track the R1/R2 ratio} 740 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2230 0 0 {name=CT1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 2200 0 1 {name=lsw25 sig_type=std_logic lab=out_cg}
+C {lab_pin.sym} 500 2260 0 1 {name=lsw26 sig_type=std_logic lab=ct_cg}
+T {Ct 0.4 pF: keeps the low-range out_cg pole where the high range has it} 540 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2380 0 0 {name=MCT1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2350 0 1 {name=lsw27 sig_type=std_logic lab=ct_cg}
+C {lab_pin.sym} 480 2380 0 0 {name=lsw28 sig_type=std_logic lab=hi_n}
+C {lab_pin.sym} 520 2410 0 1 {name=lsw29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 2380 0 1 {name=lsw30 sig_type=std_logic lab=vss}
+T {grounds Ct in the low range, Ron 25 ohm, small off capacitance in the high range} 540 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2230 0 0 {name=CT2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 2200 0 1 {name=lsw31 sig_type=std_logic lab=out_cs}
+C {lab_pin.sym} 700 2260 0 1 {name=lsw32 sig_type=std_logic lab=ct_cs}
+T {same on out_cs} 740 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2380 0 0 {name=MCT2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2350 0 1 {name=lsw33 sig_type=std_logic lab=ct_cs}
+C {lab_pin.sym} 680 2380 0 0 {name=lsw34 sig_type=std_logic lab=hi_n}
+C {lab_pin.sym} 720 2410 0 1 {name=lsw35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 2380 0 1 {name=lsw36 sig_type=std_logic lab=vss}

@@ -6,8 +6,6 @@
 cw_rf_in rf_in vss 40f
 cw_out_cg out_cg vss 25f
 cw_out_cs out_cs vss 25f
-cw_mid_cg mid_cg vss 10f
-cw_mid_cs mid_cs vss 10f
 cw_out_p out_p vss 30f
 cw_out_n out_n vss 30f
 cw_vb_cg vb_cg vss 20f
@@ -70,11 +68,12 @@ cw_core_r2q_6 xcore.r2q_6 vss 1f
 cw_core_r2q_7 xcore.r2q_7 vss 1f
 cw_core_r2q_8 xcore.r2q_8 vss 1f
 
-* RANGE SWITCH
-cw_rangesw_hi_n xrangesw.hi_n vss 10f
-cw_rangesw_hi_buf xrangesw.hi_buf vss 10f
-cw_rangesw_ct_cg xrangesw.ct_cg vss 5f
-cw_rangesw_ct_cs xrangesw.ct_cs vss 5f
+cw_core_mid_cg xcore.mid_cg vss 10f
+cw_core_mid_cs xcore.mid_cs vss 10f
+cw_core_hi_n xcore.hi_n vss 10f
+cw_core_hi_buf xcore.hi_buf vss 10f
+cw_core_ct_cg xcore.ct_cg vss 5f
+cw_core_ct_cs xcore.ct_cs vss 5f
 
 * FOLLOWERS
 cw_sf_g_p xsf.g_p vss 10f
