@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist typical sim signoff test check gmid oppoint clean
+.PHONY: all netlist typical sim signoff test check crossings gmid oppoint clean
 
 all: netlist
 
@@ -39,6 +39,12 @@ test:
 	tclsh tests/all.tcl
 
 check: signoff test
+
+# CROSSINGS
+CROSSINGS := ss_lowrc_cold,ff_highrc_cold,tt_highrc_hot,ff_highrc_hot,ss_lowrc_hot
+
+crossings: netlist
+	signoff sim aids/lombal_crossings.toml ac sparam noise startup --corner $(CROSSINGS) --samples 0 -j 4
 
 # DESIGN AIDS
 gmid:

@@ -16,7 +16,7 @@ if reference < 0.03
   echo "error: the bias reference is off at the operating point"
   quit 1
 end
-echo "device           vds      vdsat    margin   id_ma    gm_ms"
+echo "device           vds      vdsat    margin   id_ma    gm_ms    gds_ms"
 let margin_min = 1
 foreach device xcore.xmcg1 xcore.xmcg2 xcore.xmcg3 xcore.xmcg4 xcore.xmcs1 xcore.xmcs8 xcore.xmcs16 xcore.xmcasc xsf.xmsfp xsf.xmsfn xsf.xmskp xsf.xmskn
   let vds_now = @n.xlna.{$device}.nsg13_lv_nmos[vds]
@@ -24,7 +24,8 @@ foreach device xcore.xmcg1 xcore.xmcg2 xcore.xmcg3 xcore.xmcg4 xcore.xmcs1 xcore
   let margin_now = vds_now - vdsat_now
   let id_now = @n.xlna.{$device}.nsg13_lv_nmos[ids] * 1000
   let gm_now = @n.xlna.{$device}.nsg13_lv_nmos[gm] * 1000
-  echo "$device $&vds_now $&vdsat_now $&margin_now $&id_now $&gm_now"
+  let gds_now = @n.xlna.{$device}.nsg13_lv_nmos[gds] * 1000
+  echo "$device $&vds_now $&vdsat_now $&margin_now $&id_now $&gm_now $&gds_now"
   if margin_now < margin_min
     let margin_min = margin_now
   end
