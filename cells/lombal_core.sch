@@ -125,10 +125,10 @@ C {sg13g2_pr/rsil.sym} 600 600 0 0 {name=RB w=2e-6 l=50.4e-6 model=rsil body=vss
 C {lab_pin.sym} 600 570 0 1 {name=l85 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 600 630 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {RB 180 ohm: sets V(rf_in) 0.22 V, Rin = Rcg || RB} 640 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CC2 model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CC2 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l87 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 800 630 0 1 {name=l88 sig_type=std_logic lab=g_cs}
-T {Cc2 4 pF: 2 MHz corner with RG, divider 0.9 at 1 GHz} 840 550 0 0 0.2 0.2 {}
+T {Cc2 7 pF: a CS gate divider of 0.88, since the 16 CS gates load it with about 0.6 pF} 840 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RG w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 570 0 1 {name=l89 sig_type=std_logic lab=vb_cs}
 C {lab_pin.sym} 1000 630 0 1 {name=l90 sig_type=std_logic lab=g_cs}
@@ -136,7 +136,7 @@ T {RG 20 kohm rppd: CS gate bias, far above the source impedance} 1040 550 0 0 0
 C {sg13g2_pr/rsil.sym} 0 900 0 0 {name=R1B1 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 870 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 930 0 1 {name=l92 sig_type=std_logic lab=r1b_1}
-T {R1b: 19 units of 27.5 ohm rsil, shorted in the low range} 40 850 0 0 0.2 0.2 {}
+T {R1b: 17 units of 27.5 ohm rsil, shorted in the low range; R1 of 19 units keeps the CG 50 mV over Vdsat at ff_hot} 40 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 100 900 0 0 {name=R1B2 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 870 0 1 {name=l93 sig_type=std_logic lab=r1b_1}
 C {lab_pin.sym} 100 930 0 1 {name=l94 sig_type=std_logic lab=r1b_2}
@@ -184,24 +184,18 @@ C {lab_pin.sym} 1500 870 0 1 {name=l121 sig_type=std_logic lab=r1b_15}
 C {lab_pin.sym} 1500 930 0 1 {name=l122 sig_type=std_logic lab=r1b_16}
 C {sg13g2_pr/rsil.sym} 1600 900 0 0 {name=R1B17 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 870 0 1 {name=l123 sig_type=std_logic lab=r1b_16}
-C {lab_pin.sym} 1600 930 0 1 {name=l124 sig_type=std_logic lab=r1b_17}
-C {sg13g2_pr/rsil.sym} 1700 900 0 0 {name=R1B18 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 870 0 1 {name=l125 sig_type=std_logic lab=r1b_17}
-C {lab_pin.sym} 1700 930 0 1 {name=l126 sig_type=std_logic lab=r1b_18}
-C {sg13g2_pr/rsil.sym} 1800 900 0 0 {name=R1B19 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 870 0 1 {name=l127 sig_type=std_logic lab=r1b_18}
-C {lab_pin.sym} 1800 930 0 1 {name=l128 sig_type=std_logic lab=mid_cg}
+C {lab_pin.sym} 1600 930 0 1 {name=l124 sig_type=std_logic lab=mid_cg}
 C {sg13g2_pr/rsil.sym} 0 1100 0 0 {name=R1A1 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1070 0 1 {name=l129 sig_type=std_logic lab=mid_cg}
 C {lab_pin.sym} 0 1130 0 1 {name=l130 sig_type=std_logic lab=r1a_1}
-T {R1a: 2 units, the low-range CG load, 11 dB below R1 with ro and the switch} 40 1050 0 0 0.2 0.2 {}
+T {R1a: 2 units, the low-range CG load, 11 to 13 dB below R1 with ro and the switch} 40 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 100 1100 0 0 {name=R1A2 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1070 0 1 {name=l131 sig_type=std_logic lab=r1a_1}
 C {lab_pin.sym} 100 1130 0 1 {name=l132 sig_type=std_logic lab=out_cg}
 C {sg13g2_pr/rsil.sym} 0 1300 0 0 {name=R2BP1 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1330 0 1 {name=l134 sig_type=std_logic lab=r2p_1}
-T {R2: strings of 11 and 10 units in parallel, 144 ohm = R1/4, set for balance with the Cc2 divider and ro} 40 1250 0 0 0.2 0.2 {}
+T {R2: strings of 10 and 9 units in parallel, 131 ohm, set for balance with the Cc2 divider and the CG ro} 40 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 100 1300 0 0 {name=R2BP2 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1270 0 1 {name=l135 sig_type=std_logic lab=r2p_1}
 C {lab_pin.sym} 100 1330 0 1 {name=l136 sig_type=std_logic lab=r2p_2}
@@ -225,10 +219,7 @@ C {lab_pin.sym} 700 1270 0 1 {name=l147 sig_type=std_logic lab=r2p_7}
 C {lab_pin.sym} 700 1330 0 1 {name=l148 sig_type=std_logic lab=r2p_8}
 C {sg13g2_pr/rsil.sym} 800 1300 0 0 {name=R2BP9 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1270 0 1 {name=l149 sig_type=std_logic lab=r2p_8}
-C {lab_pin.sym} 800 1330 0 1 {name=l150 sig_type=std_logic lab=r2p_9}
-C {sg13g2_pr/rsil.sym} 900 1300 0 0 {name=R2BP10 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1270 0 1 {name=l151 sig_type=std_logic lab=r2p_9}
-C {lab_pin.sym} 900 1330 0 1 {name=l152 sig_type=std_logic lab=mid_cs}
+C {lab_pin.sym} 800 1330 0 1 {name=l150 sig_type=std_logic lab=mid_cs}
 C {sg13g2_pr/rsil.sym} 1000 1300 0 0 {name=R2AP w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1270 0 1 {name=l153 sig_type=std_logic lab=mid_cs}
 C {lab_pin.sym} 1000 1330 0 1 {name=l154 sig_type=std_logic lab=out_cs}
@@ -256,10 +247,7 @@ C {lab_pin.sym} 600 1470 0 1 {name=l167 sig_type=std_logic lab=r2q_6}
 C {lab_pin.sym} 600 1530 0 1 {name=l168 sig_type=std_logic lab=r2q_7}
 C {sg13g2_pr/rsil.sym} 700 1500 0 0 {name=R2BQ8 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1470 0 1 {name=l169 sig_type=std_logic lab=r2q_7}
-C {lab_pin.sym} 700 1530 0 1 {name=l170 sig_type=std_logic lab=r2q_8}
-C {sg13g2_pr/rsil.sym} 800 1500 0 0 {name=R2BQ9 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1470 0 1 {name=l171 sig_type=std_logic lab=r2q_8}
-C {lab_pin.sym} 800 1530 0 1 {name=l172 sig_type=std_logic lab=mid_cs}
+C {lab_pin.sym} 700 1530 0 1 {name=l170 sig_type=std_logic lab=mid_cs}
 C {sg13g2_pr/rsil.sym} 1000 1500 0 0 {name=R2AQ w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1470 0 1 {name=l173 sig_type=std_logic lab=mid_cs}
 C {lab_pin.sym} 1000 1530 0 1 {name=l174 sig_type=std_logic lab=out_cs}
@@ -294,13 +282,13 @@ C {lab_pin.sym} 220 2050 0 1 {name=lsw13 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 180 2080 0 0 {name=lsw14 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 220 2110 0 1 {name=lsw15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2080 0 1 {name=lsw16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=30u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=45u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1900 0 1 {name=lsw17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 1930 0 0 {name=lsw18 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 520 1960 0 1 {name=lsw19 sig_type=std_logic lab=mid_cg}
 C {lab_pin.sym} 520 1930 0 1 {name=lsw20 sig_type=std_logic lab=vdd}
-T {shorts R1b in the low range: Ron well under R1a, small enough that its drain adds little to mid_cg} 540 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=120u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shorts R1b in the low range: Ron under half of R1a, small enough that its drain adds little to mid_cg} 540 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=180u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1900 0 1 {name=lsw21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 1930 0 0 {name=lsw22 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 720 1960 0 1 {name=lsw23 sig_type=std_logic lab=mid_cs}

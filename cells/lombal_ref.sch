@@ -250,57 +250,50 @@ C {lab_pin.sym} 20 1270 1 0 {name=l142 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1330 3 0 {name=l143 sig_type=std_logic lab=i_cg}
 C {lab_pin.sym} -20 1300 0 0 {name=l144 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 1300 0 1 {name=l145 sig_type=std_logic lab=vdd}
-T {MPCG1: unit 1 of 8, i_cg is 8/13 of Iref for
-the two-finger CG replica} -60 1370 0 0 0.16 0.16 {}
+T {MPCG1: unit 1 of 7, i_cg is 7/13 of Iref for
+the two-finger CG replica, so the CG keeps its Vds margin at ff_hot} -60 1370 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1300 0 0 {name=MPCG2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1270 1 0 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1330 3 0 {name=l147 sig_type=std_logic lab=i_cg}
 C {lab_pin.sym} 540 1300 0 0 {name=l148 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 580 1300 0 1 {name=l149 sig_type=std_logic lab=vdd}
-T {MPCG2: unit 2 of 8, i_cg is 8/13 of Iref for
+T {MPCG2: unit 2 of 7, i_cg is 7/13 of Iref for
 the two-finger CG replica} 500 1370 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1300 0 0 {name=MPCG3 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1270 1 0 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 1330 3 0 {name=l151 sig_type=std_logic lab=i_cg}
 C {lab_pin.sym} 1100 1300 0 0 {name=l152 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1140 1300 0 1 {name=l153 sig_type=std_logic lab=vdd}
-T {MPCG3: unit 3 of 8, i_cg is 8/13 of Iref for
+T {MPCG3: unit 3 of 7, i_cg is 7/13 of Iref for
 the two-finger CG replica} 1060 1370 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=MPCG4 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1270 1 0 {name=l154 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1330 3 0 {name=l155 sig_type=std_logic lab=i_cg}
 C {lab_pin.sym} 1660 1300 0 0 {name=l156 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1700 1300 0 1 {name=l157 sig_type=std_logic lab=vdd}
-T {MPCG4: unit 4 of 8, i_cg is 8/13 of Iref for
+T {MPCG4: unit 4 of 7, i_cg is 7/13 of Iref for
 the two-finger CG replica} 1620 1370 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1300 0 0 {name=MPCG5 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1270 1 0 {name=l158 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2260 1330 3 0 {name=l159 sig_type=std_logic lab=i_cg}
 C {lab_pin.sym} 2220 1300 0 0 {name=l160 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2260 1300 0 1 {name=l161 sig_type=std_logic lab=vdd}
-T {MPCG5: unit 5 of 8, i_cg is 8/13 of Iref for
+T {MPCG5: unit 5 of 7, i_cg is 7/13 of Iref for
 the two-finger CG replica} 2180 1370 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1300 0 0 {name=MPCG6 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1270 1 0 {name=l162 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 1330 3 0 {name=l163 sig_type=std_logic lab=i_cg}
 C {lab_pin.sym} 2780 1300 0 0 {name=l164 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2820 1300 0 1 {name=l165 sig_type=std_logic lab=vdd}
-T {MPCG6: unit 6 of 8, i_cg is 8/13 of Iref for
+T {MPCG6: unit 6 of 7, i_cg is 7/13 of Iref for
 the two-finger CG replica} 2740 1370 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3360 1300 0 0 {name=MPCG7 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 1270 1 0 {name=l166 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3380 1330 3 0 {name=l167 sig_type=std_logic lab=i_cg}
 C {lab_pin.sym} 3340 1300 0 0 {name=l168 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 3380 1300 0 1 {name=l169 sig_type=std_logic lab=vdd}
-T {MPCG7: unit 7 of 8, i_cg is 8/13 of Iref for
+T {MPCG7: unit 7 of 7, i_cg is 7/13 of Iref for
 the two-finger CG replica} 3300 1370 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3920 1300 0 0 {name=MPCG8 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3940 1270 1 0 {name=l170 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3940 1330 3 0 {name=l171 sig_type=std_logic lab=i_cg}
-C {lab_pin.sym} 3900 1300 0 0 {name=l172 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 3940 1300 0 1 {name=l173 sig_type=std_logic lab=vdd}
-T {MPCG8: unit 8 of 8, i_cg is 8/13 of Iref for
-the two-finger CG replica} 3860 1370 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=MPCS1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1610 1 0 {name=l174 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1670 3 0 {name=l175 sig_type=std_logic lab=i_cs}

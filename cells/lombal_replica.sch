@@ -155,19 +155,19 @@ C {lab_pin.sym} 560 210 0 0 {name=l69 sig_type=std_logic lab=g_cs}
 C {lab_pin.sym} 560 270 0 0 {name=l70 sig_type=std_logic lab=d_cs}
 T {RCS2: about 50 kohm, the divider takes about a
 tenth of i_cs and all of it still flows in MCS} 500 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -100 0 0 {name=MCD l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -100 0 0 {name=MCD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -130 1 0 {name=l71 sig_type=std_logic lab=i_casc}
 C {lab_pin.sym} 1140 -70 3 0 {name=l72 sig_type=std_logic lab=s_ca}
 C {lab_pin.sym} 1100 -100 0 0 {name=l73 sig_type=std_logic lab=i_casc}
 C {lab_pin.sym} 1140 -100 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {MCD: one 2.5 um cascode finger, vb_casc is one
-cascode Vgs above s_ca} 1060 -30 0 0 0.16 0.16 {}
-C {sg13g2_pr/rsil.sym} 1120 240 0 0 {name=RCA w=0.5e-6 l=805e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {MCD: a 1 um finger at 2.5 times the core cascode
+density, so vb_casc follows Vdsat over the corners} 1060 -30 0 0 0.16 0.16 {}
+C {sg13g2_pr/rsil.sym} 1120 240 0 0 {name=RCA w=0.5e-6 l=400e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 210 0 0 {name=l75 sig_type=std_logic lab=s_ca}
 C {lab_pin.sym} 1120 270 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {RCA: puts s_ca, and so the CS drain, near 0.31
-V, rsil like Rref so the drop does not move
-with the sheet} 1060 310 0 0 0.16 0.16 {}
+T {RCA: half the former drop; with MCD it holds the
+CS 30 to 50 mV over Vdsat at every corner, rsil
+like Rref so the drop does not move with the sheet} 1060 310 0 0 0.16 0.16 {}
 T {FOLLOWER AND SINK REPLICA} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MSL l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 1 0 {name=l77 sig_type=std_logic lab=i_sf}
@@ -189,12 +189,12 @@ C {lab_pin.sym} 540 700 0 0 {name=l85 sig_type=std_logic lab=i_sf}
 C {lab_pin.sym} 580 700 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {MSF: one follower finger (W 100 um ng 20),
 holds the sink drain at the follower output} 500 770 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1040 0 0 {name=MSK l=0.13u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1040 0 0 {name=MSK l=0.2u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1010 1 0 {name=l87 sig_type=std_logic lab=o_sk}
 C {lab_pin.sym} 580 1070 3 0 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1040 0 0 {name=l89 sig_type=std_logic lab=g_sk}
 C {lab_pin.sym} 580 1040 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {MSK: one sink finger (W 300 um ng 20), a
+T {MSK: one sink finger (W 300 um ng 20, L 0.2 um), a
 narrower finger would run at a lower density} 500 1110 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 1120 700 0 0 {name=RSK1 w=0.5e-6 l=17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 670 0 0 {name=l91 sig_type=std_logic lab=i_sink}

@@ -37,13 +37,13 @@ C {lab_pin.sym} 320 370 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l14 sig_type=std_logic lab=g_n}
 C {lab_pin.sym} 320 430 0 1 {name=l15 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 320 400 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MSKP l=0.13u w=300u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MSKP l=0.2u w=300u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l17 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=vb_sink}
 C {lab_pin.sym} 20 630 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {sink: 15 um fingers like its replica, Vdsat 0.17 V under the 0.3 V output} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSKN l=0.13u w=300u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink: 15 um fingers like its replica, L 0.2 um for its gds on the output, Vdsat 0.17 V under the 0.25 V output} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSKN l=0.2u w=300u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l21 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 280 600 0 0 {name=l22 sig_type=std_logic lab=vb_sink}
 C {lab_pin.sym} 320 630 0 1 {name=l23 sig_type=std_logic lab=vss}

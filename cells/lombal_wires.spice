@@ -48,8 +48,6 @@ cw_core_r1b_13 xcore.r1b_13 vss 1f
 cw_core_r1b_14 xcore.r1b_14 vss 1f
 cw_core_r1b_15 xcore.r1b_15 vss 1f
 cw_core_r1b_16 xcore.r1b_16 vss 1f
-cw_core_r1b_17 xcore.r1b_17 vss 1f
-cw_core_r1b_18 xcore.r1b_18 vss 1f
 cw_core_r2p_1 xcore.r2p_1 vss 1f
 cw_core_r2p_2 xcore.r2p_2 vss 1f
 cw_core_r2p_3 xcore.r2p_3 vss 1f
@@ -58,7 +56,6 @@ cw_core_r2p_5 xcore.r2p_5 vss 1f
 cw_core_r2p_6 xcore.r2p_6 vss 1f
 cw_core_r2p_7 xcore.r2p_7 vss 1f
 cw_core_r2p_8 xcore.r2p_8 vss 1f
-cw_core_r2p_9 xcore.r2p_9 vss 1f
 cw_core_r2q_1 xcore.r2q_1 vss 1f
 cw_core_r2q_2 xcore.r2q_2 vss 1f
 cw_core_r2q_3 xcore.r2q_3 vss 1f
@@ -66,7 +63,6 @@ cw_core_r2q_4 xcore.r2q_4 vss 1f
 cw_core_r2q_5 xcore.r2q_5 vss 1f
 cw_core_r2q_6 xcore.r2q_6 vss 1f
 cw_core_r2q_7 xcore.r2q_7 vss 1f
-cw_core_r2q_8 xcore.r2q_8 vss 1f
 
 cw_core_mid_cg xcore.mid_cg vss 10f
 cw_core_mid_cs xcore.mid_cs vss 10f

@@ -61,3 +61,61 @@ replicas were resized to the core's density.
 vb_cg and vb_casc reach the core through the replica's 10 kohm filters with 1.4 pF at the replica.
 Those caps sit far from the core, so 2.4 pF cap_cmim decoupling was placed in the core on both gates.
 Together with the replica fixes above, the tt gain rose from 14.1 to 14.6 dB and the NF fell from 4.27 to 4.13 dB.
+
+# Corner work
+
+The figures below come from `signoff sim` of the ac, sparam, noise and oppoint benches at the five
+locked corners, on scratch copies of the netlists with one change each. Those copies are not kept.
+The figures of the circuit as it now stands are in the README.
+
+## CG and cascode in triode at ff_hot
+At 1.08 V, 85 C with fast devices and low resistors the load drop was 0.76 V, so the CG had Vds
+0.09 V against a Vdsat of 0.21 V and the CS cascode 0.09 V against 0.24 V. The gain was 11.5 dB, the
+step 5.8 dB and the amplitude imbalance 4.9 dB. The drop is gm.R1 over gm/Id, and the CG gain is
+limited by its own ro (gds.R1 is 0.7 at tt), so R1 buys little gain for its drop. The fix takes the CG
+current from 7 mirror units instead of 8, shortens R1 from 21 to 19 units and the R2 strings to 10 and
+9 units, and resizes the cascode bias (MCD 1 um, RCA half as long) so that the CS sits 30 to 50 mV over
+Vdsat at every corner and the cascode gets the rest. ff_hot now gives 14.8 dB, but the CG sits at
+Vdsat and the cascode 35 mV under it there, short of the 50 mV target. Tried and dropped:
+- CG and CS units twice as wide at three quarters of the current: ff_hot 14.7 dB, but S11 -7.5 dB at
+  tt from the extra CS gate capacitance.
+- CG units alone twice as wide: ff_hot 13.4 dB, phase imbalance 6.9 degrees at tt from the CG drain
+  capacitance on out_cg.
+- A cascode on the CG with its gate held 0.35 V above vb_cg: the cascode needs as much headroom as
+  the shorter R1 gives back, and the phase imbalance reached 9 to 18 degrees.
+- A CS cascode twice as wide: 0.7 dB less gain at tt from its drain capacitance on out_cs.
+
+## Range step spread over the corners
+With the cascode bias and load changes the step fell to 9.6 dB at ff_hot. Moving the low range to a
+shunt string through the switch, so that the switch resistance is small beside a resistor, left the
+spread unchanged (9.5 dB at ff_hot, 11.2 dB at ff_cold), because the spread comes from the
+high-range CG gain, which loses ro near Vdsat at the hot corners. The switch topology stays. The PMOS
+switches are now 45 um and 180 um, which centres the step at 10.9 to 13.0 dB over the corners.
+
+## Gain at ss_cold (three attempts)
+The beta multiplier's own gm.Rref is 1.26 at tt but 1.12 at ss_cold, because its L 0.5 um pair moves
+toward strong inversion at -40 C, and the core's gm.R1 falls with it.
+1. Reference pair at the core length, L 0.13 um and 13 uA/um: ss_cold 14.9 dB, but tt drew 17% more
+   current and ff_hot fell to 10.4 dB. The reference's own gm.Rref then spread from 0.97 to 1.21.
+2. An rppd resistor from nb to vss, to add a current that falls with temperature: the loop answered
+   the other way, and ss_cold fell to 8.3 dB.
+3. CG units of 50 um at L 0.2 um and three quarters of the current: ss_cold 13.1 dB, with 8 to 10
+   degrees of phase imbalance from the larger drain capacitance on out_cg.
+The circuit as it stands gives 12.70 dB at ss_cold (gain_high) and 13.80 dB in the function bench,
+which stay on the pending list.
+
+## Noise figure at ss_hot (three attempts)
+1. Sinks at L 0.26 um: 4.66 dB at ss_hot, but 4.96 dB at ff_hot.
+2. CG units twice as wide at three quarters of the current: 4.95 dB.
+3. A cascode on the CG: 5.04 to 5.39 dB, because the branch imbalance lets CG noise through.
+The circuit as it stands gives 4.76 dB at ss_hot and 4.57 dB at ff_hot, the best worst-corner figure
+of the attempts, and stays on the pending list.
+
+## Amplitude balance at the hot corners (three attempts)
+The CG branch gain follows its Vds margin through gds, so the nominal imbalance runs from +0.3 dB at
+ss_cold to -1.65 dB at ff_hot while the cascoded CS branch holds.
+1. One more R1 unit: -1.98 dB nominal at ff_hot, worse, because the CG compresses further.
+2. R1 of 18 units with R2 strings of 9 and 8: -1.10 dB at ff_hot, but 0.35 dB less gain at every
+   corner and 12.4 dB at ss_cold.
+3. CG at L 0.15 um for its ro: -1.87 dB at ff_hot.
+The worst of 20 samples is 2.16 dB at ff_hot and 1.69 dB at ss_hot, which stay on the pending list.
