@@ -1,13 +1,15 @@
 # lombal build, tests and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist typical sim signoff test check crossings gmid oppoint clean
+.PHONY: all netlist layout typical sim signoff test check crossings gmid oppoint clean
 
 all: netlist
 
@@ -21,6 +23,17 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*"; exit 1; }
 
+# LAYOUT
+layout: netlist build/layout/lombal_core.gds
+
+# Magic reloads a .mag of the same name from its working folder, so each run starts in an empty one.
+build/layout/lombal_core.gds: layout/lombal_core.tcl layout/extblock.py
+	rm -rf build/layout/magic
+	mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/lombal_core.tcl </dev/null
+	mv build/layout/magic/lombal_core.gds $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
 # SIMULATION
 typical: netlist
 	signoff sim signoff/lombal.toml function --corner tt
@@ -28,7 +41,7 @@ typical: netlist
 sim: netlist
 	signoff sim signoff/lombal.toml $(BENCH) --corner $(CORNER)
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

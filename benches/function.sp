@@ -9,7 +9,7 @@ xsource src rfin 0 lombal_source cblock=50p
 * follower gates (20 kohm, 2 pF), which step by about 0.5 V when the load segments short.
 .param range_edge=30n
 
-.tran 5p 250n
+.tran 20p 250n
 .options method=gear
 
 .control

@@ -1,6 +1,8 @@
 * ESTIMATED WIRE LOADS
 * One line a net, capacitance to vss in fF from the planned floorplan; nets inside a leaf are
-* reached by their hierarchical names, which ngspice resolves after flattening.
+* reached by their hierarchical names, which ngspice resolves after flattening. The drawn core has
+* no lines here: its own wiring comes from its extraction, and the top-level lines stand for the
+* routes between the blocks.
 
 * TOP-LEVEL NETS
 cw_rf_in rf_in vss 40f
@@ -27,49 +29,6 @@ cw_bb_ip bb_ip vss 10f
 cw_bb_in bb_in vss 10f
 cw_bb_qp bb_qp vss 10f
 cw_bb_qn bb_qn vss 10f
-
-* CORE
-cw_core_g_cs xcore.g_cs vss 20f
-cw_core_d_cs xcore.d_cs vss 20f
-cw_core_r1a_1 xcore.r1a_1 vss 1f
-cw_core_r1b_1 xcore.r1b_1 vss 1f
-cw_core_r1b_2 xcore.r1b_2 vss 1f
-cw_core_r1b_3 xcore.r1b_3 vss 1f
-cw_core_r1b_4 xcore.r1b_4 vss 1f
-cw_core_r1b_5 xcore.r1b_5 vss 1f
-cw_core_r1b_6 xcore.r1b_6 vss 1f
-cw_core_r1b_7 xcore.r1b_7 vss 1f
-cw_core_r1b_8 xcore.r1b_8 vss 1f
-cw_core_r1b_9 xcore.r1b_9 vss 1f
-cw_core_r1b_10 xcore.r1b_10 vss 1f
-cw_core_r1b_11 xcore.r1b_11 vss 1f
-cw_core_r1b_12 xcore.r1b_12 vss 1f
-cw_core_r1b_13 xcore.r1b_13 vss 1f
-cw_core_r1b_14 xcore.r1b_14 vss 1f
-cw_core_r1b_15 xcore.r1b_15 vss 1f
-cw_core_r1b_16 xcore.r1b_16 vss 1f
-cw_core_r2p_1 xcore.r2p_1 vss 1f
-cw_core_r2p_2 xcore.r2p_2 vss 1f
-cw_core_r2p_3 xcore.r2p_3 vss 1f
-cw_core_r2p_4 xcore.r2p_4 vss 1f
-cw_core_r2p_5 xcore.r2p_5 vss 1f
-cw_core_r2p_6 xcore.r2p_6 vss 1f
-cw_core_r2p_7 xcore.r2p_7 vss 1f
-cw_core_r2p_8 xcore.r2p_8 vss 1f
-cw_core_r2q_1 xcore.r2q_1 vss 1f
-cw_core_r2q_2 xcore.r2q_2 vss 1f
-cw_core_r2q_3 xcore.r2q_3 vss 1f
-cw_core_r2q_4 xcore.r2q_4 vss 1f
-cw_core_r2q_5 xcore.r2q_5 vss 1f
-cw_core_r2q_6 xcore.r2q_6 vss 1f
-cw_core_r2q_7 xcore.r2q_7 vss 1f
-
-cw_core_mid_cg xcore.mid_cg vss 10f
-cw_core_mid_cs xcore.mid_cs vss 10f
-cw_core_hi_n xcore.hi_n vss 10f
-cw_core_hi_buf xcore.hi_buf vss 10f
-cw_core_ct_cg xcore.ct_cg vss 5f
-cw_core_ct_cs xcore.ct_cs vss 5f
 
 * FOLLOWERS
 cw_sf_g_p xsf.g_p vss 10f

@@ -7,6 +7,10 @@ finding, its severity, the fix now in the design, and the bench or run in this p
 A finding whose cover needs the corners, the mismatch run or the model says so; those runs are part of
 the signed-off configuration, and what they still miss is on the pending list.
 
+R13 to R23 came from a second review, of the first landing at five corners. Its failing cases are the
+figures measured at that review on the landed schematics. Their fixes name the run of this revision
+that shows them. The corner work changed sizes only, so the plan needed no new topology review.
+
 The figures of a failing case are the hand estimates made against the first plan. Figures in the fix
 column name the run that made them. Bench figures are from the schematic netlists with estimated wire
 loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch decks that are not kept.
@@ -85,3 +89,58 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
      - serious
      - Every bench holds lo_ip and lo_qp at vdd, so each output drives two switches, and the followers and core are sized for that load. The pin table states the LO that the design is sized for.
      - The shared bench LO in every bench; the own row mixer_load, which counts the switches conducting on each output in the ``ac`` operating point; ``ac`` gain_high_min_db.
+   * - R13
+     - At ff_hot (1.08 V, 85 C, fast devices, low R) the load drop is 0.76 V, so the CG and the CS cascode sit at Vds 0.09 V against a Vdsat of 0.21 and 0.24 V. Gain 11.5 dB, step 5.8 dB, S11 -7.4 dB.
+     - fatal
+     - The CG takes 7 mirror units, R1 is 19 units and the R2 strings 10 and 9, and the cascode bias replica holds the CS 30 to 50 mV over Vdsat. ff_hot gives 14.8 dB (``signoff run signoff/lombal.toml``). The CG sits at Vdsat and the cascode 35 mV under it at ff_hot (``make oppoint CORNER=ff_hot``), short of the 50 mV target; the attempts are in doc/failures.md.
+     - Every row at ff_hot; ``make oppoint`` prints Vds, Vdsat and Id of every core, follower and sink device.
+   * - R14
+     - With the start-up injector removed, both supply ramps still start the reference, so no bench shows the start-up circuit at work.
+     - serious
+     - The ``startup`` bench releases nb from 0 V with the supply up and prints bias_ratio_dead 150 ns later, 1.001 to 1.008 at the five corners. The planted fault removes MS3; leakage then needs microseconds at tt, ss_cold, ss_hot and ff_cold, but starts the reference in about 100 ns at ff_hot.
+     - Own row startup_dead; the [[fault]] startup_injector, caught at four of the five corners.
+   * - R15
+     - The low range rests on R1a in series with the PMOS on-resistance, so the switch sets much of the step (10.07 dB at ss_hot).
+     - serious
+     - A shunt low-range string through the switch left the spread over corners unchanged, because the spread comes from the high-range CG gain losing ro at the hot corners. The switches are now 45 and 180 um, which centres the step at 10.9 to 13.0 dB over the five corners.
+     - ``ac`` step_min_db and step_max_db at every corner.
+   * - R16
+     - out_cg carries the dominant pole, so the CG branch runs 0.96 dB below the CS branch at 1.45 GHz (1.7 dB at ss_hot), and mismatch has too little of the 1.5 dB left.
+     - serious
+     - Not fixed. The phase rows now hold (worst 6.6 degrees), but the CG branch gain follows its Vds margin through gds, so the nominal imbalance at 1 GHz runs from +0.3 dB at ss_cold to -1.65 dB at ff_hot (``make oppoint``). balance_amplitude is pending with three attempts.
+     - ``balance`` rows at five corners; ``make oppoint`` prints the nominal imbalance.
+   * - R17
+     - The followers alone lose 2.1 dB and the sinks give 6.5 to 9.5% of the output noise at 2.5 GHz.
+     - serious
+     - The sinks run L 0.2 um. In a sizing run sinks at L 0.26 um gave 0.05 to 0.17 dB of gain and 0.01 to 0.08 dB of NF over the corners, so the sinks are not where the loss is. The follower size was left, because a larger follower loads out_cg (doc/failures.md).
+     - ``ac`` gain_high_min_db, ``noise`` nf_high_max_db.
+   * - R18
+     - A core built to 18.5 dB gives about 13.3 dB at tt, because the loss after the core is 4.8 to 5.2 dB at 2.5 GHz.
+     - serious
+     - The core and total gains are printed side by side at every corner by ``make oppoint``; at tt the loss after the core is 3.5 dB at 0.4 GHz and 5.2 dB at 2.5 GHz, read there and not from the plan.
+     - ``make oppoint``; ``ac`` gain_high_min_db.
+   * - R19
+     - Extraction renumbers the core's devices, so reads of @n.xlna.xcore.xmcg1 and onoise_n.xlna.xcore.xmcg* would void the ac and noise runs once the core is drawn.
+     - serious
+     - The judged benches read only nets and ports of the core. The per-device prints and the CG noise share moved to the oppoint bench, which ``make oppoint`` runs with ``signoff sim --schematic``.
+     - ``ac`` and ``noise`` in ``signoff run``; ``make oppoint``.
+   * - R20
+     - One polynomial cannot meet model_gain at 1 GHz and run the two-tone at 2.4 GHz.
+     - serious
+     - Not covered yet: the model is the next step and is on the pending list.
+     - Not covered yet.
+   * - R21
+     - A one-row array of 22 units stretches out_cg over about 110 um, about 22 fF more.
+     - serious
+     - See the drawn core (layout/lombal_core.tcl).
+     - ``signoff extract``; ``balance`` and ``ac`` on the extracted core.
+   * - R22
+     - The reviewer held that slow devices with low resistors at 85 C and 1.08 V drop more than ff_hot.
+     - wrong
+     - Simulated at review: out_cg is 0.37 V there against 0.32 V at ff_hot. The case stays among the crossings (ss_lowrc_hot).
+     - ``make crossings`` (doc/crossings.md).
+   * - R23
+     - gm.R1 of the CG is 7.4 at ss_cold against 9.3 at tt, so ss_cold is 2 dB short before any follower loss.
+     - serious
+     - Not fixed. The reference's own gm.Rref falls from 1.26 at tt to 1.12 at ss_cold and the CG gm.R1 from 7.8 to 6.1, with R1 taken as the DC drop over the CG current (``make oppoint``), because its pair moves toward strong inversion at -40 C. Three attempts (a pair at the core length, a CTAT resistor, a wider and longer CG) are in doc/failures.md. gain_high (12.70 dB) and function (13.80 dB) at ss_cold are pending.
+     - ``ac`` gain_high_min_db at ss_cold; ``make oppoint`` prints ref_gm_r and cg_gm_r1.

@@ -16,10 +16,12 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 # MACHINE TOOLS
-# ngspice, xschem and the sign-off command ship with the machine image and the kit lies under PDK_ROOT.
-for tool in ngspice xschem signoff; do
+# ngspice, xschem, Magic, Netgen, KLayout and the sign-off command ship with the machine image, and
+# the kit lies under PDK_ROOT.
+for tool in ngspice xschem magic netgen klayout signoff; do
   command -v "$tool" >/dev/null || { echo "install: $tool is not on PATH" >&2; exit 1; }
 done
+"${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null || { echo "install: ${PYTHON_EXE:-python3} has no klayout module" >&2; exit 1; }
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" ]; then
   echo "install: the ihp-sg13g2 kit is not under PDK_ROOT" >&2
   exit 1
