@@ -282,18 +282,18 @@ C {lab_pin.sym} 220 2050 0 1 {name=lsw13 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 180 2080 0 0 {name=lsw14 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 220 2110 0 1 {name=lsw15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2080 0 1 {name=lsw16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=45u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=60u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1900 0 1 {name=lsw17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 1930 0 0 {name=lsw18 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 520 1960 0 1 {name=lsw19 sig_type=std_logic lab=mid_cg}
 C {lab_pin.sym} 520 1930 0 1 {name=lsw20 sig_type=std_logic lab=vdd}
 T {shorts R1b in the low range: Ron under half of R1a, small enough that its drain adds little to mid_cg} 540 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=180u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=210u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1900 0 1 {name=lsw21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 1930 0 0 {name=lsw22 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 720 1960 0 1 {name=lsw23 sig_type=std_logic lab=mid_cs}
 C {lab_pin.sym} 720 1930 0 1 {name=lsw24 sig_type=std_logic lab=vdd}
-T {shorts R2b: 4x MSW1 to track the R1/R2 ratio} 740 1880 0 0 0.2 0.2 {}
+T {shorts R2b: 3.5x MSW1; the two are sized together to centre the step over the corners} 740 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 2230 0 0 {name=CT1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2200 0 1 {name=lsw25 sig_type=std_logic lab=out_cg}
 C {lab_pin.sym} 500 2260 0 1 {name=lsw26 sig_type=std_logic lab=ct_cg}

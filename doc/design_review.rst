@@ -132,8 +132,8 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
    * - R21
      - A one-row array of 22 units stretches out_cg over about 110 um, about 22 fF more.
      - serious
-     - See the drawn core (layout/lombal_core.tcl).
-     - ``signoff extract``; ``balance`` and ``ac`` on the extracted core.
+     - The 4 CG and 16 CS units form one 4 x 5 common-centroid array with the CG pairs at its centre, a dummy ring and one shared substrate ring, and out_cg leaves on its own edge track on Metal4. ``signoff extract signoff/lombal_core.toml lombal_core`` gives 24 fF of wiring on out_cg, inside the 35 fF budget. The contacts cover half of each finger of the large devices, which halves the drain and source stripes; the series resistance that adds is not in a capacitance-only extraction.
+     - ``signoff extract``; ``balance`` and ``ac`` on the extracted core in ``signoff run signoff/lombal.toml``.
    * - R22
      - The reviewer held that slow devices with low resistors at 85 C and 1.08 V drop more than ff_hot.
      - wrong

@@ -22,10 +22,10 @@ set rg_l         39
 set cc2_size     68      ;# XCC2
 set cdec_size    40      ;# XCDCG and XCDCASC
 set ct_size      16      ;# XCT1 and XCT2
-set sw1_w        45      ;# XMSW1
-set sw1_nf       15
-set sw2_w        180     ;# XMSW2
-set sw2_nf       60
+set sw1_w        60      ;# XMSW1
+set sw1_nf       20
+set sw2_w        210     ;# XMSW2
+set sw2_nf       70
 set mct_w        24      ;# XMCT1 and XMCT2
 set mct_nf       6
 set inv1p_w      2       ;# XMI1P, one finger

@@ -119,3 +119,21 @@ ss_cold to -1.65 dB at ff_hot while the cascoded CS branch holds.
    corner and 12.4 dB at ss_cold.
 3. CG at L 0.15 um for its ro: -1.87 dB at ff_hot.
 The worst of 20 samples is 2.16 dB at ff_hot and 1.69 dB at ss_hot, which stay on the pending list.
+
+# Drawn core
+
+## Wiring on the CS nets of the first drawn core
+In the first drawing every unit device carried its own guard ring, so the gate and drain straps ran
+beside vss rings, and the contact rows ran the full length of every finger. Extraction gave 179 fF on
+g_cs, 178 fF on d_cs, 78 fF on out_cs, 48 fF on mid_cs and 61 fF on rf_in. With that core extracted
+the gain at tt fell from 14.18 to 13.44 dB, the NF rose from 4.17 to 4.54 dB and the step at ss_hot
+fell to 9.76 dB (`signoff run signoff/lombal.toml` at that commit). The array now shares one
+substrate ring, the contacts cover half of each finger of the large devices, and the g_cs trunk runs
+on the edge track. That gives 95 fF on g_cs and d_cs, 53 fF on out_cs, 34 fF on mid_cs, 45 fF on
+rf_in and 24 fF on out_cg. The range switches were then widened to 60 and 210 um to centre the step
+again.
+
+## Function bench time-out on the extracted core
+The extracted core holds 655 device instances, one a finger, against 48 on the schematic. The
+function bench at 5 ps steps had not finished after 10 minutes at two corners. It now steps at 20 ps,
+50 points a period of the 1 GHz tone, and a corner takes about 2.5 minutes.
