@@ -35,10 +35,10 @@ build/layout/lombal_core.gds: layout/lombal_core.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # SIMULATION
-typical: netlist
+typical: netlist layout
 	signoff sim signoff/lombal.toml function --corner tt
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/lombal.toml $(BENCH) --corner $(CORNER)
 
 signoff: netlist layout
@@ -56,7 +56,7 @@ check: signoff test
 # CROSSINGS
 CROSSINGS := ss_lowrc_cold,ff_highrc_cold,tt_highrc_hot,ff_highrc_hot,ss_lowrc_hot
 
-crossings: netlist
+crossings: netlist layout
 	signoff sim aids/lombal_crossings.toml ac sparam noise startup --corner $(CROSSINGS) --samples 0 -j 4
 
 # DESIGN AIDS

@@ -5,8 +5,8 @@ its 1.2 V MOS devices only. It takes a single-ended 50 ohm input from 0.4 to 2.5
 side of a passive double-balanced I/Q mixer differentially, with no transformer. A common-gate (CG) stage
 matches the input. A cascoded common-source (CS) stage on the same node has four times the CG
 transconductance and a quarter of its load, so the CG channel noise reaches both outputs in phase and
-cancels in the differential output. A static pin selects a high range and a range about 11 dB lower,
-and the input match holds in both.
+cancels in the differential output. A static pin selects a high range and a range 10.3 to 13.7 dB
+lower, and the input match holds in both. The core with its range switch is drawn in Magic.
 
 ```
  RFIN --pad and bondwire-- rf_in --+-- CG x4 ------------- R1a + R1b --- out_cg --Cc-- follower -- out_p --+
@@ -22,33 +22,57 @@ v(out_p, out_n) over the voltage at the pin RFIN.
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads, in the run
-`signoff run signoff/lombal.toml` of this revision (its table is build/signoff/lombal/spec/table.md).
-The limits are the specification's. Rows not met are on the pending list (signoff/pending), which CI
-prints.
+Every figure below is from the run `signoff run signoff/lombal.toml` of this revision (its table is
+build/signoff/lombal/spec/table.md). In that run the balun core with its range switch is simulated from
+its Magic extraction (wiring capacitance, parasitics = "c"), and the reference, replicas, followers and
+mixer from their schematics with estimated wire loads. signoff labels such rows "on the schematic",
+because not every block is extracted. The limits are the specification's. Rows not met are on the
+pending list (signoff/pending), which CI prints, and each has three recorded attempts in
+doc/failures.md.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| function_typical, gain at 1 GHz in transient | at least 14 dB | 15.77 dB | | met |
-| function, gain at 1 GHz in transient | at least 14 dB | 15.77 dB | 14.52 dB (ss_cold) | met |
-| gain_high, lowest over 0.4 to 2.5 GHz | at least 14 dB | 14.57 dB | 13.25 dB (ss_cold) | pending |
-| gain_step_min | at least 10 dB | 10.92 dB | 10.07 dB (ss_hot) | met |
-| gain_step_max | at most 14 dB | 11.13 dB | 11.85 dB (ff_cold) | met |
-| s11_high | at most -8 dB | -10.62 dB | -9.54 dB (ff_cold) | met |
-| s11_low | at most -8 dB | -12.85 dB | -10.40 dB (ff_cold) | met |
-| nf_high, worst over the band | at most 4.5 dB | 4.13 dB | 4.73 dB (ss_hot) | pending |
-| balance_amplitude, worst of 20 mismatch samples | at most 1.5 dB | 1.08 dB | 1.58 dB (ss_hot) | pending |
-| balance_phase, worst of 20 mismatch samples | at most 10 deg | 3.4 deg | 6.4 deg (ss_cold) | met |
-| k_high, k_low | above 1 | 57.5, 830 | 46.8 (ss_hot), 695 (ss_hot) | met |
-| delta_high, delta_low | below 1 | 0.60, 0.60 | 0.62, 0.63 (ff_cold) | met |
+| function_typical, gain at 1 GHz in transient | at least 14 dB | 15.04 dB | | met |
+| function, gain at 1 GHz in transient | at least 14 dB | 15.04 dB | 13.49 dB (ss_cold) | pending |
+| gain_high, lowest over 0.4 to 2.5 GHz | at least 14 dB | 13.43 dB | 12.00 dB (ss_cold) | pending |
+| gain_step_min | at least 10 dB | 11.37 dB | 10.33 dB (ss_hot) | met |
+| gain_step_max | at most 14 dB | 13.10 dB | 13.66 dB (ff_cold) | met |
+| s11_high | at most -8 dB | -10.02 dB | -8.98 dB (ff_hot) | met |
+| s11_low | at most -8 dB | -11.52 dB | -10.16 dB (ff_cold) | met |
+| nf_high, worst over the band | at most 4.5 dB | 4.41 dB | 5.13 dB (ss_hot) | pending |
+| balance_amplitude, worst of 20 mismatch samples | at most 1.5 dB | 1.38 dB | 1.97 dB (ff_hot) | pending |
+| balance_phase, worst of 20 mismatch samples | at most 10 deg | 4.6 deg | 6.6 deg (ss_cold) | met |
+| k_high, k_low | above 1 | 82, 1218 | 48 (ff_hot), 793 (ff_hot) | met |
+| delta_high, delta_low | below 1 | 0.61, 0.60 | 0.63, 0.64 (ff_cold) | met |
 | startup_10ns, startup_10us | 0.95 to 1.05 | 1.000, 1.000 | 1.000 | met |
+| startup_dead (own row), 150 ns after release from the dead state | 0.95 to 1.05 | 1.002 | 1.008 (ss_cold) | met |
 | power_high | at most 25 mW | 15.7 mW | | met |
 | mixer_load (own row), switches on an output | at least 2 | 2 | 2 | met |
 | iip3_high, model_gain | | | | pending, the model is not built |
-| nf_1ghz (stretch) | at most 3.2 dB | 3.57 dB | | missed, gates nothing |
+| nf_1ghz (stretch) | at most 3.2 dB | 3.69 dB | | missed, gates nothing |
 
-The noise bench prints the CG devices' share of the output noise at 1 GHz. At tt it is 4.2% at the
-differential output and 34% at out_p alone, where nothing cancels it.
+The drawn core is judged on its own in `signoff run signoff/lombal_core.toml`, which ends in SIGNOFF
+PASS: zero DRC markers, an LVS match, 26,041 um2 and 644 fF of extracted wiring, and the locked step
+row on the extracted core at 10.33 dB (ss_hot). Both planted faults are caught: the start-up injector
+removed (startup_dead misses at tt, ss_cold, ss_hot and ff_cold; at ff_hot leakage alone starts the
+reference within the 150 ns) and one CS drain strap left off in the layout (LVS).
+
+The core costs gain and noise once drawn. On the schematic the tt gain was 14.18 dB and the NF 4.17 dB
+(`signoff run` of the revision that resized the core, before the layout and with range switches of 45
+and 180 um). `make oppoint CORNER=...` prints
+every core, follower and sink device's Vds, Vdsat and Id on the schematic, with the CG share of the
+output noise; at tt the CG carries 4.3% of the differential output noise at 1 GHz and 36% of out_p's.
+
+## The drawn core
+
+layout/lombal_core.tcl draws lombal_core with the kit's device generators. The 4 CG and 16 CS units of
+25 um form one 4 x 5 common-centroid array with the CG pairs at its centre, a ring of shorted dummies
+and one shared substrate ring. The R1 and R2 rsil units are interleaved in one row with a dummy at each
+end. R1 leaves at one end and R2 at the other, so out_cg and out_cs run apart. Every unit size and count
+sits in a parameter block at the top of the script. `signoff extract signoff/lombal_core.toml
+lombal_core` gives 24 fF of wiring on out_cg (budget 35 fF), 53 fF on out_cs, 95 fF on g_cs and d_cs,
+and 45 fF on rf_in. Magic writes the rppd without its EXTBlock layer, so layout/extblock.py adds it to
+the GDS with KLayout.
 
 ## Set-up
 
@@ -59,16 +83,18 @@ bash scripts/install.sh && make typical    # the whole circuit in transient at t
 bash scripts/install.sh && make check      # sign-off of every configuration, then the tests
 ```
 
-`make check` is the test command that CI runs. Other targets: `make netlist`, `make test` (the tcltest
-suite alone), `make sim BENCH=ac CORNER=ss_hot` (one bench at one corner) and `make gmid` (the kit's
-gm/Id tables under build/gmid, a design aid).
+`make check` is the test command that CI runs. Other targets: `make netlist`, `make layout` (the core's
+GDS under build/layout), `make test` (the tcltest suite alone), `make sim BENCH=ac CORNER=ss_hot` (one
+bench at one corner), `make oppoint CORNER=ff_hot` (per-device operating point on the schematic),
+`make crossings` (the crossings outside CI, doc/crossings.md) and `make gmid` (the kit's gm/Id tables
+under build/gmid, a design aid).
 
 ## Pins
 
 | pin | kind | use |
 |---|---|---|
 | vdd, vss | supply | 1.2 V, from 1.08 to 1.32 V |
-| rf_in | RF input | from the pad; its DC is about 0.21 V at tt (ac bench), set by RB, so the board source must be AC-coupled |
+| rf_in | RF input | from the pad; its DC is about 0.19 V at tt (the bias line of the ac bench), set by RB, so the board source must be AC-coupled |
 | hi_gain | static CMOS | 1 selects the high range, 0 the low range |
 | lo_ip, lo_in, lo_qp, lo_qn | mixer gates | the benches hold lo_ip and lo_qp at vdd and the others at 0 |
 | out_p, out_n | RF output | the mixer's RF terminals, where gain is taken |
@@ -77,24 +103,27 @@ gm/Id tables under build/gmid, a design aid).
 The followers are sized for an I and a Q switch conducting together on each output, which is what a
 50% quadrature LO presents. A non-overlapping 25% LO loads each output with one switch at a time and
 gives about 1.4 dB more gain at 2.5 GHz. That figure is from one `signoff sim` of the ac bench at tt on
-the schematic, with lo_qp held at 0 in a local copy of the bench LO that was not kept.
+the first landing's schematic, with lo_qp held at 0 in a local copy of the bench LO that was not kept.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, the top level lombal.spice and the wire-load estimates |
+| layout/ | the Magic Tcl script that draws lombal_core, and the EXTBlock fix-up |
 | benches/ | one ngspice deck a bench, with the pad, source and LO includes |
 | meas/ | Tcl measurements that turn bench output into figures |
 | tests/ | tcltest tests, their own inputs in tests/cases/, and the list of known misses |
 | scripts/ | set-up, the gm/Id sweep and the kit helper |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| aids/ | configurations outside CI: the operating-point bench and the crossings |
 | doc/ | the design review table and the design failures |
 
 ## Tools
 
-The build needs ngspice 45 with the kit's OSDI models, xschem 3.4, tclsh 8.6 with tcllib and tcltest,
-GNU make, and the IHP SG13G2 kit under PDK_ROOT. It also needs `signoff`, the sign-off command
+The build needs ngspice 45 with the kit's OSDI models, xschem 3.4, Magic 8.3, Netgen, KLayout with its
+Python module (PYTHON_EXE), tclsh 8.6 with tcllib and tcltest, GNU make, and the IHP SG13G2 kit under
+PDK_ROOT. It also needs `signoff`, the sign-off command
 installed on this machine, which runs the benches at every corner and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. Until the pending list is
 empty the run ends in SIGNOFF OPEN.

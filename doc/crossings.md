@@ -33,41 +33,42 @@ figures are left in build/signoff/lombal_crossings.sim.ac+sparam+noise+startup/s
 | crossing | gain_high_min_db | step_min_db | step_max_db | s11_high_max_db | s11_low_max_db | nf_high_max_db | bias_ratio_10ns | bias_ratio_10us | bias_ratio_dead |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | at least 14 | at least 10 | at most 14 | at most -8 | at most -8 | at most 4.5 | 0.95 to 1.05 | 0.95 to 1.05 | 0.95 to 1.05 |
-| ss_lowrc_cold | 13.96 | 9.04 | 9.37 | -10.89 | -11.69 | 4.09 | 1.000 | 1.000 | 1.003 |
-| ff_highrc_cold | 14.16 | 12.30 | 12.91 | -10.52 | -12.10 | 3.56 | 1.000 | 1.000 | 1.001 |
-| tt_highrc_hot | 13.64 | 9.88 | 10.23 | -9.54 | -13.09 | 4.74 | 1.000 | 1.000 | 1.000 |
-| ff_highrc_hot | 13.01 | 9.20 | 9.76 | -8.06 | -13.01 | 4.80 | 1.000 | 1.000 | 0.999 |
-| ss_lowrc_hot | 14.56 | 7.79 | 8.81 | -9.69 | -13.08 | 4.74 | 1.000 | 1.000 | 1.003 |
+| ss_lowrc_cold | 12.86 | 10.56 | 11.61 | -10.29 | -11.08 | 4.34 | 1.000 | 1.000 | 1.004 |
+| ff_highrc_cold | 13.01 | 12.59 | 14.42 | -9.97 | -11.15 | 3.79 | 1.000 | 1.000 | 1.002 |
+| tt_highrc_hot | 12.80 | 10.62 | 12.69 | -9.68 | -11.13 | 5.05 | 1.000 | 1.000 | 1.002 |
+| ff_highrc_hot | 13.07 | 11.02 | 13.07 | -9.46 | -11.16 | 4.91 | 1.000 | 1.000 | 1.001 |
+| ss_lowrc_hot | 13.93 | 10.09 | 11.48 | -9.95 | -11.68 | 4.95 | 1.000 | 1.000 | 1.003 |
 
 Gains, steps, S11 and NF are in dB. The limits are the specification's.
 
 | crossing | rows missed |
 |---|---|
-| ss_lowrc_cold | gain_high, gain_step_min |
-| ff_highrc_cold | none |
-| tt_highrc_hot | gain_high, gain_step_min, nf_high |
-| ff_highrc_hot | gain_high, gain_step_min, nf_high |
-| ss_lowrc_hot | gain_step_min, nf_high |
+| ss_lowrc_cold | gain_high |
+| ff_highrc_cold | gain_high, gain_step_max |
+| tt_highrc_hot | gain_high, nf_high |
+| ff_highrc_hot | gain_high, nf_high |
+| ss_lowrc_hot | gain_high, nf_high |
 
-- Every crossing but ff_highrc_cold misses gain_step_min, and ss_lowrc_hot misses it by 2.2 dB.
-- Every crossing at 85 C misses nf_high.
-- s11_high is met at ff_highrc_hot by 0.06 dB only.
-- k_high, k_low, delta_high, delta_low and mixer_load are met at every crossing (K at least 28, |Delta|
-  at most 0.615).
-- The reference starts at every crossing, from both supply ramps and from the dead state. In the
-  dead-state run V(nr) at release is at most 1.5% of its operating value (ff_highrc_hot), so the run
-  does start dead.
-
-No block was changed for these figures. The misses stand until the corner work mends them or they are
-kept as rows or listed.
+- gain_high misses at every crossing, as it does at ss_cold, ss_hot and tt among the locked corners.
+- nf_high misses at every crossing at 85 C, as it does at ss_hot and ff_hot.
+- gain_step_max misses at ff_highrc_cold only, by 0.42 dB. That crossing puts the lowest switch
+  resistance (fast devices, -40 C, 1.32 V) beside the highest load resistors, so the low range falls
+  furthest. Over the locked corners and the crossings together the step spans 10.09 to 14.42 dB, wider
+  than the 4 dB that the specification allows, so no switch size holds both ends. The spread comes from
+  the high-range CG gain, which follows the CG's ro and Vds margin, and it is listed on the pending list
+  as a crossing miss.
+- s11_high and s11_low are met at every crossing, with 1.46 dB of margin at worst (ff_highrc_hot).
+- k_high, k_low, delta_high, delta_low and mixer_load are met at every crossing (K at least 56,
+  |Delta| at most 0.62).
+- The reference starts at every crossing, from both supply ramps and from the dead state.
 
 ## The run behind the figures
 
-The figures come from one run of `make crossings`, which took 17 s on 4 cores. It simulated the
-schematic netlists that make built from cells/ with the estimated wire loads, and cells/ held no
-changes against commit da5eac2 at the time. The stretch row nf_1ghz was also printed (3.08 to
-4.10 dB) and gates nothing.
+The figures come from one run of `make crossings` on the revision that widened the range switches to
+60 and 210 um. It simulated the core from its Magic extraction and the other blocks from their
+schematics with estimated wire loads. The stretch row nf_1ghz was also printed (3.19 to 4.16 dB) and
+gates nothing.
 
-Note that the circuit is being resized for the corner work, so this table is a snapshot of the
-schematics at that commit. It must be rerun on the resized circuit, and on the extracted core once it
-is drawn, before the corners count as closed.
+An earlier run, on the schematic core before the corner work, missed gain_step_min at four crossings
+(7.79 dB at worst, ss_lowrc_hot) and s11_high came within 0.06 dB of its limit at ff_highrc_hot. The
+resized circuit holds both.
