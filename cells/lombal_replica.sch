@@ -166,7 +166,7 @@ C {sg13g2_pr/rsil.sym} 1120 240 0 0 {name=RCA w=0.5e-6 l=400e-6 model=rsil body=
 C {lab_pin.sym} 1120 210 0 0 {name=l75 sig_type=std_logic lab=s_ca}
 C {lab_pin.sym} 1120 270 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {RCA: half the former drop; with MCD it holds the
-CS 30 to 50 mV over Vdsat at every corner, rsil
+CS 25 to 48 mV over Vdsat over the corners, rsil
 like Rref so the drop does not move with the sheet} 1060 310 0 0 0.16 0.16 {}
 T {FOLLOWER AND SINK REPLICA} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MSL l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -92,7 +92,7 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
    * - R13
      - At ff_hot (1.08 V, 85 C, fast devices, low R) the load drop is 0.76 V, so the CG and the CS cascode sit at Vds 0.09 V against a Vdsat of 0.21 and 0.24 V. Gain 11.5 dB, step 5.8 dB, S11 -7.4 dB.
      - fatal
-     - The CG takes 7 mirror units, R1 is 19 units and the R2 strings 10 and 9, and the cascode bias replica holds the CS 30 to 50 mV over Vdsat. ff_hot gives 14.8 dB (``signoff run signoff/lombal.toml``). The CG sits at Vdsat and the cascode 35 mV under it at ff_hot (``make oppoint CORNER=ff_hot``), short of the 50 mV target; the attempts are in doc/failures.md.
+     - The CG takes 7 mirror units, R1 is 19 units and the R2 strings 10 and 9, and the cascode bias replica holds the CS 25 to 48 mV over Vdsat. ff_hot gives 14.8 dB (``signoff run signoff/lombal.toml``). The CG sits at Vdsat and the cascode 35 mV under it at ff_hot (``make oppoint CORNER=ff_hot``), short of the 50 mV target; the attempts are in doc/failures.md.
      - Every row at ff_hot; ``make oppoint`` prints Vds, Vdsat and Id of every core, follower and sink device.
    * - R14
      - With the start-up injector removed, both supply ramps still start the reference, so no bench shows the start-up circuit at work.

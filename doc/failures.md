@@ -74,8 +74,8 @@ At 1.08 V, 85 C with fast devices and low resistors the load drop was 0.76 V, so
 step 5.8 dB and the amplitude imbalance 4.9 dB. The drop is gm.R1 over gm/Id, and the CG gain is
 limited by its own ro (gds.R1 is 0.7 at tt), so R1 buys little gain for its drop. The fix takes the CG
 current from 7 mirror units instead of 8, shortens R1 from 21 to 19 units and the R2 strings to 10 and
-9 units, and resizes the cascode bias (MCD 1 um, RCA half as long) so that the CS sits 30 to 50 mV over
-Vdsat at every corner and the cascode gets the rest. ff_hot now gives 14.8 dB, but the CG sits at
+9 units, and resizes the cascode bias (MCD 1 um, RCA half as long) so that the CS sits 25 to 48 mV over
+Vdsat over the corners and the cascode gets the rest. ff_hot now gives 14.8 dB, but the CG sits at
 Vdsat and the cascode 35 mV under it there, short of the 50 mV target. Tried and dropped:
 - CG and CS units twice as wide at three quarters of the current: ff_hot 14.7 dB, but S11 -7.5 dB at
   tt from the extra CS gate capacitance.
@@ -84,6 +84,16 @@ Vdsat and the cascode 35 mV under it there, short of the 50 mV target. Tried and
 - A cascode on the CG with its gate held 0.35 V above vb_cg: the cascode needs as much headroom as
   the shorter R1 gives back, and the phase imbalance reached 9 to 18 degrees.
 - A CS cascode twice as wide: 0.7 dB less gain at tt from its drain capacitance on out_cs.
+
+## Vds margin under the 50 mV target
+`make oppoint` at the five corners on the schematic of this revision gives these devices under 50 mV
+over Vdsat:
+- the CS units at every corner, 25 mV at ss_cold to 48 mV at ff_cold;
+- the sinks at ss_cold, 25 mV, where out_p sits at 0.16 V;
+- the CG at ff_hot, 3 mV, and the CS cascode at ff_hot, 35 mV under Vdsat.
+At ff_hot the CS and its cascode share about 0.1 V less than the two margins need, so moving vb_casc
+only moves the shortfall from one to the other. The rows judge the result: ff_hot gives 14.1 dB of
+gain_high and a step of 10.8 dB with the core extracted.
 
 ## Range step spread over the corners
 With the cascode bias and load changes the step fell to 9.6 dB at ff_hot. Moving the low range to a
