@@ -18,7 +18,7 @@ if reference < 0.03
 end
 echo "device           vds      vdsat    margin   id_ma    gm_ms    gds_ms"
 let margin_min = 1
-foreach device xcore.xmcg1 xcore.xmcg2 xcore.xmcg3 xcore.xmcg4 xcore.xmcs1 xcore.xmcs8 xcore.xmcs16 xcore.xmcasc xsf.xmsfp xsf.xmsfn xsf.xmskp xsf.xmskn
+foreach device xcore.xmcg1 xcore.xmcg2 xcore.xmcg3 xcore.xmcg4 xcore.xmcs1 xcore.xmcs2 xcore.xmcs3 xcore.xmcs4 xcore.xmcs5 xcore.xmcs6 xcore.xmcs7 xcore.xmcs8 xcore.xmcs9 xcore.xmcs10 xcore.xmcs11 xcore.xmcs12 xcore.xmcs13 xcore.xmcs14 xcore.xmcs15 xcore.xmcs16 xcore.xmcasc xsf.xmsfp xsf.xmsfn xsf.xmskp xsf.xmskn
   let vds_now = @n.xlna.{$device}.nsg13_lv_nmos[vds]
   let vdsat_now = @n.xlna.{$device}.nsg13_lv_nmos[vdss]
   let margin_now = vds_now - vdsat_now
