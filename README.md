@@ -61,7 +61,7 @@ The core costs gain and noise once drawn. On the schematic the tt gain was 14.18
 (`signoff run` of the revision that resized the core, before the layout and with range switches of 45
 and 180 um). `make oppoint CORNER=...` prints
 every core, follower and sink device's Vds, Vdsat and Id on the schematic, with the CG share of the
-output noise; at tt the CG carries 4.3% of the differential output noise at 1 GHz and 36% of out_p's.
+output noise; at tt the CG carries 4.5% of the differential output noise at 1 GHz and 36% of out_p's.
 The design target of 50 mV of Vds over Vdsat on every core, follower and sink device is not met
 everywhere: the CS units sit 25 to 48 mV over it, the sinks 25 mV at ss_cold, and at ff_hot the CG is at
 Vdsat and the cascode 35 mV under it (doc/failures.md).
