@@ -92,7 +92,7 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
    * - R13
      - At ff_hot (1.08 V, 85 C, fast devices, low R) the load drop is 0.76 V, so the CG and the CS cascode sit at Vds 0.09 V against a Vdsat of 0.21 and 0.24 V. Gain 11.5 dB, step 5.8 dB, S11 -7.4 dB.
      - fatal
-     - The CG takes 7 mirror units, R1 is 19 units and the R2 strings 10 and 9, and the cascode bias replica holds the CS 25 to 48 mV over Vdsat. ff_hot gives 14.8 dB (``signoff run signoff/lombal.toml``). The CG sits at Vdsat and the cascode 35 mV under it at ff_hot (``make oppoint CORNER=ff_hot``), short of the 50 mV target; the attempts are in doc/failures.md.
+     - The CG takes 7 mirror units, R1 is 19 units and the R2 strings 10 and 9, and the cascode bias replica holds the CS 25 to 48 mV over Vdsat. ff_hot gives 14.1 dB of gain_high with the core extracted (``signoff run signoff/lombal.toml``; 14.8 dB on the schematic before the layout). The CG sits at Vdsat and the cascode 35 mV under it at ff_hot (``make oppoint CORNER=ff_hot``), short of the 50 mV target; the attempts are in doc/failures.md.
      - Every row at ff_hot; ``make oppoint`` prints Vds, Vdsat and Id of every core, follower and sink device.
    * - R14
      - With the start-up injector removed, both supply ramps still start the reference, so no bench shows the start-up circuit at work.
@@ -102,12 +102,12 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
    * - R15
      - The low range rests on R1a in series with the PMOS on-resistance, so the switch sets much of the step (10.07 dB at ss_hot).
      - serious
-     - A shunt low-range string through the switch left the spread over corners unchanged, because the spread comes from the high-range CG gain losing ro at the hot corners. The switches are now 45 and 180 um, which centres the step at 10.9 to 13.0 dB over the five corners.
+     - A shunt low-range string through the switch left the spread over corners unchanged, because the spread comes from the high-range CG gain losing ro at the hot corners. The switches are now 60 and 210 um, which centres the step at 10.33 to 13.66 dB over the five corners with the core extracted (``signoff run signoff/lombal.toml``).
      - ``ac`` step_min_db and step_max_db at every corner.
    * - R16
      - out_cg carries the dominant pole, so the CG branch runs 0.96 dB below the CS branch at 1.45 GHz (1.7 dB at ss_hot), and mismatch has too little of the 1.5 dB left.
      - serious
-     - Not fixed. The phase rows now hold (worst 6.6 degrees), but the CG branch gain follows its Vds margin through gds, so the nominal imbalance at 1 GHz runs from +0.3 dB at ss_cold to -1.65 dB at ff_hot (``make oppoint``). balance_amplitude is pending with three attempts.
+     - Not fixed. The phase rows now hold (worst 6.6 degrees), but the CG branch gain follows its Vds margin through gds, so the nominal imbalance at 1 GHz runs from +0.35 dB at ss_cold to -1.63 dB at ff_hot on the schematic (``make oppoint``). balance_amplitude is pending with three attempts.
      - ``balance`` rows at five corners; ``make oppoint`` prints the nominal imbalance.
    * - R17
      - The followers alone lose 2.1 dB and the sinks give 6.5 to 9.5% of the output noise at 2.5 GHz.

@@ -75,7 +75,8 @@ step 5.8 dB and the amplitude imbalance 4.9 dB. The drop is gm.R1 over gm/Id, an
 limited by its own ro (gds.R1 is 0.7 at tt), so R1 buys little gain for its drop. The fix takes the CG
 current from 7 mirror units instead of 8, shortens R1 from 21 to 19 units and the R2 strings to 10 and
 9 units, and resizes the cascode bias (MCD 1 um, RCA half as long) so that the CS sits 25 to 48 mV over
-Vdsat over the corners and the cascode gets the rest. ff_hot now gives 14.8 dB, but the CG sits at
+Vdsat over the corners and the cascode gets the rest. ff_hot then gave 14.8 dB of gain_high on the schematic (`signoff run signoff/lombal.toml`
+before the layout) and gives 14.1 dB with the core extracted, but the CG sits at
 Vdsat and the cascode 35 mV under it there, short of the 50 mV target. Tried and dropped:
 - CG and CS units twice as wide at three quarters of the current: ff_hot 14.7 dB, but S11 -7.5 dB at
   tt from the extra CS gate capacitance.
@@ -100,7 +101,8 @@ With the cascode bias and load changes the step fell to 9.6 dB at ff_hot. Moving
 shunt string through the switch, so that the switch resistance is small beside a resistor, left the
 spread unchanged (9.5 dB at ff_hot, 11.2 dB at ff_cold), because the spread comes from the
 high-range CG gain, which loses ro near Vdsat at the hot corners. The switch topology stays. The PMOS
-switches are now 45 um and 180 um, which centres the step at 10.9 to 13.0 dB over the corners.
+switches went to 45 um and 180 um, which centred the step at 10.9 to 13.0 dB on the schematic, and
+to 60 um and 210 um once the core was drawn (see below).
 
 ## Gain at ss_cold (three attempts)
 The beta multiplier's own gm.Rref is 1.26 at tt but 1.12 at ss_cold, because its L 0.5 um pair moves
@@ -122,7 +124,7 @@ The circuit as it stands gives 4.76 dB at ss_hot and 4.57 dB at ff_hot, the best
 of the attempts, and stays on the pending list.
 
 ## Amplitude balance at the hot corners (three attempts)
-The CG branch gain follows its Vds margin through gds, so the nominal imbalance runs from +0.3 dB at
+The CG branch gain follows its Vds margin through gds, so the nominal imbalance on the schematic runs from +0.3 dB at
 ss_cold to -1.65 dB at ff_hot while the cascoded CS branch holds.
 1. One more R1 unit: -1.98 dB nominal at ff_hot, worse, because the CG compresses further.
 2. R1 of 18 units with R2 strings of 9 and 8: -1.10 dB at ff_hot, but 0.35 dB less gain at every
