@@ -125,10 +125,10 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
      - The judged benches read only nets and ports of the core. The per-device prints and the CG noise share moved to the oppoint bench, which ``make oppoint`` runs with ``signoff sim --schematic``.
      - ``ac`` and ``noise`` in ``signoff run``; ``make oppoint``.
    * - R20
-     - One polynomial cannot meet model_gain at 1 GHz and run the two-tone at 2.4 GHz.
+     - One polynomial cannot meet model_gain at 1 GHz and run the two-tone at 2.4 GHz: the output falls 1.2 dB between them. If the transistor gain came from the same block benches, gain_error_db would be zero by construction.
      - serious
-     - Not covered yet: the model is the next step and is on the pending list.
-     - Not covered yet.
+     - Each branch of model/lombal.va is a polynomial on its linear response, which is rational in f (a cubic over a quartic, written with ddt) and fitted from 0.2 to 5 GHz; the polynomial is taken at 2.4 GHz. The transistor gain comes from a whole-circuit AC (whole.sp, common.spice with its wire loads) in the same command, apart from the block benches of the core and of the followers. At tt the model gives 15.25 dB at 1 GHz against 15.05 dB on the transistors (``signoff sim signoff/lombal.toml model``, doc/model.md).
+     - ``model`` bench: iip3_high and model_gain at every corner, iip2_high over 20 samples, in ``signoff run signoff/lombal.toml``; ``make twotone`` outside CI.
    * - R21
      - A one-row array of 22 units stretches out_cg over about 110 um, about 22 fF more.
      - serious

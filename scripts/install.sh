@@ -9,6 +9,8 @@ command -v tclsh >/dev/null || need+=(tcl)
 echo 'package require json; package require tcltest' | tclsh >/dev/null 2>&1 || need+=(tcllib)
 command -v patch >/dev/null || need+=(patch)
 command -v rsync >/dev/null || need+=(rsync)
+# plots
+command -v gnuplot >/dev/null || need+=(gnuplot-nox)
 if [ ${#need[@]} -gt 0 ]; then
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -q
@@ -16,9 +18,9 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 # MACHINE TOOLS
-# ngspice, xschem, Magic, Netgen, KLayout and the sign-off command ship with the machine image, and
+# ngspice, OpenVAF, xschem, Magic, Netgen, KLayout and the sign-off command ship with the machine image, and
 # the kit lies under PDK_ROOT.
-for tool in ngspice xschem magic netgen klayout signoff; do
+for tool in ngspice openvaf xschem magic netgen klayout signoff; do
   command -v "$tool" >/dev/null || { echo "install: $tool is not on PATH" >&2; exit 1; }
 done
 "${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null || { echo "install: ${PYTHON_EXE:-python3} has no klayout module" >&2; exit 1; }

@@ -1,0 +1,414 @@
+package require Tcl 8.6
+
+set root [pwd]
+lappend auto_path [file join $root meas]
+package require lombal_meas
+package require lombal_fit
+package require lombal_model
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# RUN FOLDER AND CORNER
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set; run this through signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set meas::folder $folder
+set osdi [file join $root build model lombal.osdi]
+foreach path [list $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $osdi] {
+    if {![file exists $path]} {
+        fail "$path not found"
+    }
+}
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+
+# TONES
+set tone 2.4e9
+set f1 2.40e9
+set f2 2.41e9
+set period [expr {1.0 / $tone}]
+set step [expr {$period / 48.0}]
+set settle [expr {3 * $period}]
+set window [expr {4 * $period}]
+set levels {-35 -29 -24 -20}                ;# dBm available, one tone
+set twotone_dbm -30                         ;# each of the two tones
+set rsource 500                             ;# about the core's output resistance
+
+# NGSPICE
+# Each deck runs in the run folder with its own start-up file, one thread.
+set init [open [file join $folder .spiceinit] w]
+puts $init "set num_threads=1\nset ng_nomodcheck\nset numdgt=12"
+foreach device {psp103 psp103_nqs r3_cmc mosvar} {
+    puts $init "osdi [file join $kit $device.osdi]"
+}
+puts $init "osdi $osdi"
+close $init
+
+proc deck {name text} {
+    global folder
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
+        @BENCHES@ [file join $::root benches] @VDD@ {{vdd}}] $text]
+    close $channel
+}
+
+proc spice {name} {
+    global folder
+    set log [file join $folder $name.log]
+    set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+            fail "$name: $line (see $log)"
+        }
+    }
+    if {$status} {
+        fail "$name: ngspice failed: $message (see $log)"
+    }
+    if {![string match "*deck done*" $text]} {
+        fail "$name: ngspice stopped before the end of its deck (see $log)"
+    }
+    return $text
+}
+
+# Reads "dc NAME VALUE" lines that a deck echoes.
+proc levels {text} {
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline -line {^dc (\S+) (\S+)$} $text] {
+        if {![meas::finite $value]} {
+            fail "operating point $name is '$value'"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# BIAS AND LOADS SHARED BY THE BLOCK BENCHES
+set common {
+.include @BENCHES@/pad.spice
+.include @BENCHES@/source.spice
+.include @BENCHES@/lo.spice
+vdd vdd 0 @VDD@
+rhi vdd hi_gain 1k
+xlo lo_ip lo_in lo_qp lo_qn 0 lombal_lo level=@VDD@
+xref vdd 0 i_cg i_cs i_casc i_sf i_sink lombal_ref
+xreplica vdd 0 i_cg i_cs i_casc i_sf i_sink vb_cg vb_cs vb_casc vb_sf vb_sink lombal_replica
+xsf vdd 0 out_cg out_cs vb_sf vb_sink out_p out_n lombal_sf
+xmixer 0 out_p out_n lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn lombal_mixer
+* The beta multiplier has a second, dead state; start every solution from the running one.
+.nodeset v(xref.pg)={vdd-0.4} v(xref.nb)=0.4 v(xref.sx)={vdd}
+.options method=gear
+}
+set checked {
+op
+if v(xref.nr) < 0.03
+  echo "error: the bias reference is off at the operating point"
+  quit 1
+end
+}
+
+proc tones {source nodes file_stem amplitudes phase} {
+    global step settle window tone
+    set lines {}
+    set index 0
+    foreach amplitude $amplitudes {
+        incr index
+        lappend lines "alter @$source\[sin\] = \[ 0 $amplitude $tone 0 0 $phase \]"
+        lappend lines "tran $step [expr {$settle + $window + 2 * $step}] 0 $step"
+        lappend lines "linearize [join $nodes]"
+        lappend lines "wrdata ${file_stem}_$index.txt [join $nodes]"
+    }
+    join $lines \n
+}
+
+proc series {file names} {
+    global folder
+    if {[catch {fit::series [file join $folder $file] $names} table]} {
+        fail $table
+    }
+    return $table
+}
+
+proc amplitude_at {table name frequency} {
+    global settle window
+    fit::tone [dict get $table time] [dict get $table $name] $frequency $settle $window
+}
+
+proc shift_of {table name} {
+    global settle window
+    set mean [lindex [fit::tone [dict get $table time] [dict get $table $name] 0 $settle $window] 0]
+    expr {$mean - [lindex [dict get $table $name] 0]}
+}
+
+# CORE WITH ITS LOADS
+# The core on the extracted netlist, driven from 50 ohm through the pad, loaded by the followers
+# and the mixer; read at the pin and at out_cg and out_cs.
+set amplitudes {}
+foreach dbm $levels {
+    lappend amplitudes [model::amplitude $dbm]
+}
+deck core "* lombal model: core with its loads
+.include @HEADER@
+.include @NETLIST@
+$common
+vsrc src 0 dc 0 ac 1 sin(0 0 $tone)
+xsource src rfin 0 lombal_source cblock=1u
+xpad rfin rf_in 0 lombal_pad
+xcore vdd 0 rf_in vb_cg vb_cs vb_casc hi_gain out_cg out_cs lombal_core
+.control
+set wr_singlescale
+set wr_vecnames
+$checked
+echo \"dc out_cg \$&v(out_cg)\"
+echo \"dc out_cs \$&v(out_cs)\"
+echo \"dc out_p \$&v(out_p)\"
+echo \"dc out_n \$&v(out_n)\"
+ac dec 20 1e7 5e9
+let core_p = v(out_cg) / v(rfin)
+let core_n = v(out_cs) / v(rfin)
+let zin = v(rfin) / (-i(vsrc))
+wrdata core_ac.txt core_p core_n zin
+[tones vsrc {v(rfin) v(out_cg) v(out_cs)} core_tone $amplitudes 0]
+echo \"deck done\"
+.endc
+.end"
+set bias [levels [spice core]]
+
+set core_ac [meas::load core_ac.txt {core_p complex core_n complex zin complex}]
+set inputs {}
+set outputs_p {}
+set outputs_n {}
+set shifts_p {}
+set shifts_n {}
+set seconds_p {}
+set seconds_n {}
+foreach index {1 2 3 4} {
+    set table [series core_tone_$index.txt {v(rfin) v(out_cg) v(out_cs)}]
+    lappend inputs [amplitude_at $table v(rfin) $tone]
+    foreach branch {p n} node {v(out_cg) v(out_cs)} {
+        lappend outputs_$branch [amplitude_at $table $node $tone]
+        lappend shifts_$branch [shift_of $table $node]
+        lappend seconds_$branch [amplitude_at $table $node [expr {2 * $tone}]]
+    }
+}
+if {[catch {
+    set core_p [model::block $inputs $outputs_p $shifts_p $seconds_p]
+    set core_n [model::block $inputs $outputs_n $shifts_n $seconds_n]
+} message]} {
+    fail "core fit: $message"
+}
+
+# FOLLOWERS WITH THE MIXER
+# Driven in antiphase at out_cg and out_cs through about the core's output resistance, at the
+# levels that the core reached.
+set drive_p {}
+set drive_n {}
+foreach output $outputs_p {
+    lappend drive_p [fit::cabs $output]
+}
+foreach output $outputs_n {
+    lappend drive_n [fit::cabs $output]
+}
+set lines {}
+foreach index {1 2 3 4} p $drive_p n $drive_n {
+    lappend lines "alter @vdrive_p\[sin\] = \[ [dict get $bias out_cg] $p $tone \]"
+    lappend lines "alter @vdrive_n\[sin\] = \[ [dict get $bias out_cs] $n $tone 0 0 180 \]"
+    lappend lines "tran $step [expr {$settle + $window + 2 * $step}] 0 $step"
+    lappend lines "linearize v(out_cg) v(out_cs) v(out_p) v(out_n)"
+    lappend lines "wrdata follower_tone_$index.txt v(out_cg) v(out_cs) v(out_p) v(out_n)"
+}
+deck follower "* lombal model: followers with the mixer
+.include @HEADER@
+.include @NETLIST@
+$common
+vdrive_p drive_p 0 dc [dict get $bias out_cg] ac 1 sin([dict get $bias out_cg] 0 $tone)
+rdrive_p drive_p out_cg $rsource
+vdrive_n drive_n 0 dc [dict get $bias out_cs] ac 1 180 sin([dict get $bias out_cs] 0 $tone)
+rdrive_n drive_n out_cs $rsource
+.control
+set wr_singlescale
+set wr_vecnames
+$checked
+ac dec 20 1e7 5e9
+let follower_p = v(out_p) / v(out_cg)
+let follower_n = v(out_n) / v(out_cs)
+wrdata follower_ac.txt follower_p follower_n
+[join $lines \n]
+echo \"deck done\"
+.endc
+.end"
+spice follower
+
+set follower_ac [meas::load follower_ac.txt {follower_p complex follower_n complex}]
+foreach branch {p n} {
+    set in_name [dict get {p v(out_cg) n v(out_cs)} $branch]
+    set out_name v(out_$branch)
+    set inputs {}
+    set outputs {}
+    set shifts {}
+    set seconds {}
+    foreach index {1 2 3 4} {
+        set table [series follower_tone_$index.txt [list $in_name $out_name]]
+        lappend inputs [amplitude_at $table $in_name $tone]
+        lappend outputs [amplitude_at $table $out_name $tone]
+        lappend shifts [shift_of $table $out_name]
+        lappend seconds [amplitude_at $table $out_name [expr {2 * $tone}]]
+    }
+    if {[catch {model::block $inputs $outputs $shifts $seconds} result]} {
+        fail "follower $branch fit: $result"
+    }
+    set follower_$branch $result
+}
+
+# WHOLE CIRCUIT
+# Pin to mixer load with the pad, as the ac bench builds it, for the transistor gain.
+deck whole "* lombal model: whole circuit, small signal
+.include @HEADER@
+.include @NETLIST@
+.include @BENCHES@/common.spice
+vsrc src 0 dc 0 ac 1
+xsource src rfin 0 lombal_source cblock=1u
+.control
+set wr_singlescale
+set wr_vecnames
+op
+if v(xlna.xref.nr) < 0.03
+  echo \"error: the bias reference is off at the operating point\"
+  quit 1
+end
+ac lin 1 1e9 1e9
+let gain = (v(out_p) - v(out_n)) / v(rfin)
+wrdata whole_ac.txt gain
+echo \"deck done\"
+.endc
+.end"
+spice whole
+set whole_ac [meas::load whole_ac.txt {gain complex}]
+
+# FIT
+# Each branch is the product of its core and follower responses, fitted as a rational function
+# over 0.2 to 5 GHz; its polynomial is the cascade of the two block polynomials at the tone.
+# The input is fitted as an admittance over the same band.
+set freqs [dict get $core_ac frequency]
+if {$freqs ne [dict get $follower_ac frequency]} {
+    fail "core and follower sweeps differ in frequency"
+}
+proc band {freqs values} {
+    set picked_freqs {}
+    set picked_values {}
+    foreach frequency $freqs value $values {
+        if {$frequency >= 0.2e9 && $frequency <= 5e9} {
+            lappend picked_freqs $frequency
+            lappend picked_values $value
+        }
+    }
+    list $picked_freqs $picked_values
+}
+proc coefficients {prefix suffix values first} {
+    set result {}
+    set index $first
+    foreach value [lrange $values $first end] {
+        lappend result $prefix$index$suffix $value
+        incr index
+    }
+    return $result
+}
+
+# Complex value at a frequency, interpolated in its real and imaginary parts on log frequency.
+proc complex_at {freqs values frequency} {
+    list [meas::at $freqs [lmap value $values {lindex $value 0}] $frequency] \
+        [meas::at $freqs [lmap value $values {lindex $value 1}] $frequency]
+}
+
+set parameters {}
+foreach branch {p n} {
+    set products [lmap core [dict get $core_ac core_$branch] follower [dict get $follower_ac follower_$branch] {
+        fit::cmul $core $follower
+    }]
+    lassign [band $freqs $products] band_freqs band_values
+    if {[catch {fit::rational $band_freqs $band_values 3 4} section]} {
+        fail "branch $branch response: $section"
+    }
+    set low [complex_at $freqs [dict get $follower_ac follower_$branch] [expr {$f2 - $f1}]]
+    set second [complex_at $freqs [dict get $follower_ac follower_$branch] [expr {$f1 + $f2}]]
+    set chain [model::cascade [set core_$branch] [set follower_$branch] $low $second]
+    lappend parameters {*}[coefficients b _$branch [dict get $section numerator] 0] \
+        {*}[coefficients a _$branch [dict get $section denominator] 1] \
+        k2_$branch [dict get $chain k2] k3_$branch [dict get $chain k3] vdc_$branch [dict get $bias out_$branch]
+    puts "fit: branch $branch rms error [format %.4f [dict get $section residual]],\
+        k2 [format %.4g [dict get $chain k2]] 1/V, k3 [format %.4g [dict get $chain k3]] 1/V^2"
+}
+
+set admittances [lmap value [dict get $core_ac zin] {fit::cdiv {1.0 0.0} $value}]
+lassign [band $freqs $admittances] band_freqs band_values
+if {[catch {
+    set input [fit::rational $band_freqs $band_values 2 3]
+    model::passive [dict get $input numerator] [dict get $input denominator]
+} message]} {
+    fail "input admittance: $message"
+}
+lappend parameters {*}[coefficients c "" [dict get $input numerator] 0] \
+    {*}[coefficients d "" [dict get $input denominator] 1]
+puts "fit: input admittance rms error [format %.4f [dict get $input residual]]"
+
+set card "lombal_model lombal"
+foreach {name value} $parameters {
+    append card " $name=[format %.6g $value]"
+}
+set channel [open [file join $folder model.card] w]
+puts $channel ".model $card"
+close $channel
+
+# MODEL
+set amplitude [model::amplitude $twotone_dbm]
+set span [expr {1.0 / ($f2 - $f1)}]
+set model_step [expr {$span / 40000.0}]
+set start [expr {10e-9}]
+deck model "* lombal model: two tones at 2.40 and 2.41 GHz into the Verilog-A model
+vtone1 src 0 dc 0 ac 1 sin(0 $amplitude $f1)
+vtone2 src mid dc 0 sin(0 $amplitude $f2)
+rsource mid rf_in 50
+nlombal rf_in 0 out_p out_n lombal_model
+.model $card
+.options reltol=1e-6 vntol=1e-9
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 1e9 1e9
+let gain = mag((v(out_p) - v(out_n)) / v(rf_in))
+echo \"dc model_gain \$&gain\"
+tran $model_step [expr {$start + $span + 2 * $model_step}] 0 $model_step
+linearize v(out_p) v(out_n)
+let output = v(out_p) - v(out_n)
+wrdata model_tone.txt output
+echo \"deck done\"
+.endc
+.end"
+set model_levels [levels [spice model]]
+set table [series model_tone.txt {output}]
+if {[catch {fit::twotone [dict get $table time] [dict get $table output] $f1 $f2 $start $span} spectrum]} {
+    fail "model two-tone: $spectrum"
+}
+set fundamental [expr {sqrt([dict get $spectrum f1] * [dict get $spectrum f2])}]
+set third [expr {max([dict get $spectrum low], [dict get $spectrum high])}]
+set iip3 [fit::intercept $twotone_dbm $fundamental $third 3]
+set iip2 [fit::intercept $twotone_dbm $fundamental [dict get $spectrum difference] 2]
+
+# FIGURES
+set model_db [expr {20 * log10([dict get $model_levels model_gain])}]
+set row [meas::row [dict get $whole_ac frequency] 1e9]
+set transistor_db [lindex [meas::db [list [lindex [dict get $whole_ac gain] $row]]] 0]
+puts "gain at 1 GHz: model [format %.3f $model_db] dB, transistors [format %.3f $transistor_db] dB"
+puts "iip3_high_dbm = [format %.4g $iip3]"
+puts "iip2_high_dbm = [format %.4g $iip2]"
+puts "gain_error_db = [format %.4g [expr {abs($model_db - $transistor_db)}]]"

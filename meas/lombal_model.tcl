@@ -1,0 +1,95 @@
+package require Tcl 8.6
+package require lombal_fit
+package provide lombal_model 1.0
+
+namespace eval model {}
+
+# BLOCK POLYNOMIAL AT THE TONE
+# From the complex amplitudes at a block's input and output over a set of drive levels, the shift of
+# the output's mean and the output's second harmonic, returns the small-signal gain G at the tone and
+# the coefficients k2 and k3 referred to the block's linear output u, so that the output is
+# u + k2 u^2 + k3 u^3, and the second harmonic over the input phasor squared (second). The gain ratio
+# out/in is fitted as G + g3 |in|^2 + g5 |in|^4, and only the part of g3 in phase with G is kept,
+# since the model's polynomial is real.
+proc model::block {inputs outputs shifts seconds} {
+    set count [llength $inputs]
+    foreach list [list $outputs $shifts $seconds] {
+        if {[llength $list] != $count} {
+            error "a block fit needs an output, a shift and a second harmonic at every drive level"
+        }
+    }
+    if {$count < 4} {
+        error "a block fit needs at least four drive levels, not $count"
+    }
+    set squares {}
+    set ratios {}
+    set harmonics {}
+    foreach input $inputs output $outputs second $seconds {
+        lappend squares [expr {[fit::cabs $input] ** 2}]
+        lappend ratios [fit::cdiv $output $input]
+        lappend harmonics [fit::cdiv $second [fit::cmul $input $input]]
+    }
+    lassign [complex_fit $squares $ratios {0 1 2}] gain cubic
+    set magnitude [fit::cabs $gain]
+    if {$magnitude == 0.0} {
+        error "the block has no gain at the tone"
+    }
+    set k3 [expr {4.0 / 3.0 * [lindex [fit::cdiv $cubic $gain] 0] / $magnitude ** 2}]
+
+    # the mean moves by k2 |u|^2 / 2
+    set shift [lindex [fit::polyfit $squares $shifts {0 1 2}] 1]
+    set k2 [expr {2.0 * $shift / $magnitude ** 2}]
+
+    set second [lindex [complex_fit $squares $harmonics {0 1}] 0]
+    dict create gain $gain k2 $k2 k3 $k3 second $second
+}
+
+# Least squares of complex values on real powers of x, real and imaginary parts apart.
+proc model::complex_fit {xs values powers} {
+    set real [fit::polyfit $xs [lmap value $values {lindex $value 0}] $powers]
+    set imaginary [fit::polyfit $xs [lmap value $values {lindex $value 1}] $powers]
+    lmap re $real im $imaginary {list $re $im}
+}
+
+# CASCADE
+# Core then follower, both referred to their own linear outputs. low and second are the follower's
+# complex gains at the difference tone and at twice the tone. The core's second-order output, its
+# shift and its second harmonic, reaches the follower's square law and returns at the tone; the part
+# in phase with the fundamental adds to k3.
+proc model::cascade {core follower low second} {
+    set core_gain [dict get $core gain]
+    set follower_gain [dict get $follower gain]
+    set through [expr {[fit::cabs $follower_gain] ** 2}]
+    set reach [expr {[fit::cabs $core_gain] ** 2}]
+    set k2c [dict get $core k2]
+    set k2f [dict get $follower k2]
+
+    set chain [fit::cmul $core_gain $follower_gain]
+    set turn [fit::cdiv [list [lindex $chain 0] [expr {-[lindex $chain 1]}]] $chain]
+    set mixed [fit::cmul $turn [fit::cmul $second [dict get $core second]]]
+    set returned [expr {$k2f * ([lindex $low 0] * $k2c * $reach + [lindex $mixed 0]) / ($through * $reach)}]
+
+    set k2 [expr {$k2c * [fit::cabs $low] / $through + $k2f}]
+    set k3 [expr {[dict get $core k3] / $through + [dict get $follower k3] + 4.0 / 3.0 * $returned}]
+    dict create gain $chain k2 $k2 k3 $k3
+}
+
+# PASSIVITY
+# A fitted input admittance must not deliver power at any frequency that a bench can excite.
+proc model::passive {numerator denominator {lowest 1e6} {highest 1e11} {points 400}} {
+    set ratio [expr {log($highest / $lowest) / ($points - 1)}]
+    for {set index 0} {$index < $points} {incr index} {
+        set frequency [expr {$lowest * exp($ratio * $index)}]
+        set value [fit::evaluate $numerator $denominator $frequency]
+        if {[lindex $value 0] < 0.0} {
+            error [format "real part %.3g S at %.3g Hz is negative" [lindex $value 0] $frequency]
+        }
+    }
+    return 1
+}
+
+# POWER
+# Peak open-circuit amplitude of a source of the given available power into 50 ohm.
+proc model::amplitude {dbm} {
+    expr {sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** ($dbm / 10.0))}
+}

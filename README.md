@@ -6,7 +6,11 @@ side of a passive double-balanced I/Q mixer differentially, with no transformer.
 matches the input. A cascoded common-source (CS) stage on the same node has four times the CG
 transconductance and a quarter of its load, so the CG channel noise reaches both outputs in phase and
 cancels in the differential output. A static pin selects a high range and a range 10.3 to 13.7 dB
-lower, and the input match holds in both. The core with its range switch is drawn in Magic.
+lower, and the input match holds in both. The core with its range switch is drawn in Magic. A
+Verilog-A model of the high range serves system simulation.
+
+The datasheet for receiver designers is [doc/datasheet.md](doc/datasheet.md), and the model is described in
+[doc/model.md](doc/model.md).
 
 ```
  RFIN --pad and bondwire-- rf_in --+-- CG x4 ------------- R1a + R1b --- out_cg --Cc-- follower -- out_p --+
@@ -26,7 +30,9 @@ Every figure below is from the run `signoff run signoff/lombal.toml` of this rev
 build/signoff/lombal/spec/table.md). In that run the balun core with its range switch is simulated from
 its Magic extraction (wiring capacitance, parasitics = "c"), and the reference, replicas, followers and
 mixer from their schematics with estimated wire loads. signoff labels such rows "on the schematic",
-because not every block is extracted. The limits are the specification's. Rows not met are on the
+because not every block is extracted. The iip3_high, model_gain and iip2_high figures come from the
+model bench of the same run, which fits the Verilog-A model at each corner from block benches of that
+circuit and runs the model (doc/model.md). The limits are the specification's. Rows not met are on the
 pending list (signoff/pending), which CI prints, and each has three recorded attempts in
 doc/failures.md.
 
@@ -48,14 +54,17 @@ doc/failures.md.
 | startup_dead (own row), 150 ns after release from the dead state | 0.95 to 1.05 | 1.002 | 1.008 (ss_cold) | met |
 | power_high | at most 25 mW | 15.7 mW | | met |
 | mixer_load (own row), switches on an output | at least 2 | 2 | 2 | met |
-| iip3_high, model_gain | | | | pending, the model is not built |
+| iip3_high, model two-tone at 2.40 and 2.41 GHz | at least -12 dBm | -1.78 dBm | -4.18 dBm (ss_cold) | met, model |
+| model_gain, model less transistors at 1 GHz | at most 1 dB | 0.20 dB | 0.24 dB (ss_hot) | met, model |
 | nf_1ghz (stretch) | at most 3.2 dB | 3.69 dB | | missed, gates nothing |
+| iip2_high (stretch), 20 mismatch samples | at least 25 dBm | 14.5 dBm | 10.9 dBm (tt sample 16) | missed, model, gates nothing |
 
 The drawn core is judged on its own in `signoff run signoff/lombal_core.toml`, which ends in SIGNOFF
 PASS: zero DRC markers, an LVS match, 26,041 um2 and 644 fF of extracted wiring, and the locked step
-row on the extracted core at 10.33 dB (ss_hot). Both planted faults are caught: the start-up injector
-removed (startup_dead misses at tt, ss_cold, ss_hot and ff_cold; at ff_hot leakage alone starts the
-reference within the 150 ns) and one CS drain strap left off in the layout (LVS).
+row on the extracted core at 10.33 dB (ss_hot). The three planted faults are caught: the start-up
+injector removed (startup_dead misses at tt, ss_cold, ss_hot and ff_cold; at ff_hot leakage alone starts
+the reference within the 150 ns), the follower sinks entered as 30 um in place of 300 um (the model's
+iip3_high misses at tt, ss_cold and ff_cold), and one CS drain strap left off in the layout (LVS).
 
 The core costs gain and noise once drawn. On the schematic the tt gain was 14.18 dB and the NF 4.17 dB
 (`signoff run` of the revision that resized the core, before the layout and with range switches of 45
@@ -89,8 +98,12 @@ bash scripts/install.sh && make check      # sign-off of every configuration, th
 `make check` is the test command that CI runs. Other targets: `make netlist`, `make layout` (the core's
 GDS under build/layout), `make test` (the tcltest suite alone), `make sim BENCH=ac CORNER=ss_hot` (one
 bench at one corner), `make oppoint CORNER=ff_hot` (per-device operating point on the schematic),
-`make crossings` (the crossings outside CI, doc/crossings.md) and `make gmid` (the kit's gm/Id tables
-under build/gmid, a design aid).
+`make crossings` (the crossings outside CI, doc/crossings.md), `make gmid` (the kit's gm/Id tables
+under build/gmid, a design aid), `make model` (the Verilog-A model compiled by OpenVAF into build/model),
+`make twotone` (the transistor two-tone at tt outside CI, doc/model.md), `make plots` (the datasheet's
+plots in doc/plots, from ac, noise and sparam runs and the GDS), `make ip` (build/ip/lombal.spice, the IP
+netlist that the xschem symbol cells/lombal.sym pulls in) and `make example` (the symbol in an example
+receiver schematic, netlisted and simulated).
 
 ## Pins
 
@@ -112,20 +125,22 @@ the first landing's schematic, with lo_qp held at 0 in a local copy of the bench
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics, the top level lombal.spice and the wire-load estimates |
+| cells/ | leaf cells as xschem schematics, the top level lombal.spice, the wire-load estimates and the users' symbol lombal.sym |
+| model/ | the Verilog-A model of the high range |
 | layout/ | the Magic Tcl script that draws lombal_core, and the EXTBlock fix-up |
-| benches/ | one ngspice deck a bench, with the pad, source and LO includes |
+| benches/ | one ngspice deck a bench, with the pad, source and LO includes, and the model bench's command |
 | meas/ | Tcl measurements that turn bench output into figures |
 | tests/ | tcltest tests, their own inputs in tests/cases/, and the list of known misses |
-| scripts/ | set-up, the gm/Id sweep and the kit helper |
+| scripts/ | set-up, the gm/Id sweep, the kit helper and the plot generator |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| aids/ | configurations outside CI: the operating-point bench and the crossings |
-| doc/ | the design review table and the design failures |
+| aids/ | configurations outside CI: the operating-point bench, the transistor two-tone and the crossings |
+| doc/ | the datasheet with its plots, the model, the design review table, the crossings and the design failures |
 
 ## Tools
 
-The build needs ngspice 45 with the kit's OSDI models, xschem 3.4, Magic 8.3, Netgen, KLayout with its
-Python module (PYTHON_EXE), tclsh 8.6 with tcllib and tcltest, GNU make, and the IHP SG13G2 kit under
+The build needs ngspice 45 with the kit's OSDI models, OpenVAF, xschem 3.4, Magic 8.3, Netgen, KLayout
+with its Python module (PYTHON_EXE), tclsh 8.6 with tcllib and tcltest, GNU make, gnuplot (Debian's
+gnuplot-nox, which scripts/install.sh installs, for `make plots`), and the IHP SG13G2 kit under
 PDK_ROOT. It also needs `signoff`, the sign-off command
 installed on this machine, which runs the benches at every corner and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. Until the pending list is
