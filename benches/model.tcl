@@ -214,10 +214,10 @@ if {[catch {
 set drive_p {}
 set drive_n {}
 foreach output $outputs_p {
-    lappend drive_p [fit::cabs $output]
+    lappend drive_p [meas::magnitude $output]
 }
 foreach output $outputs_n {
-    lappend drive_n [fit::cabs $output]
+    lappend drive_n [meas::magnitude $output]
 }
 set lines {}
 foreach index {1 2 3 4} p $drive_p n $drive_n {
@@ -333,7 +333,7 @@ proc complex_at {freqs values frequency} {
 set parameters {}
 foreach branch {p n} {
     set products [lmap core [dict get $core_ac core_$branch] follower [dict get $follower_ac follower_$branch] {
-        fit::cmul $core $follower
+        meas::multiply $core $follower
     }]
     lassign [band $freqs $products] band_freqs band_values
     if {[catch {fit::rational $band_freqs $band_values 3 4} section]} {
@@ -349,7 +349,7 @@ foreach branch {p n} {
         k2 [format %.4g [dict get $chain k2]] 1/V, k3 [format %.4g [dict get $chain k3]] 1/V^2"
 }
 
-set admittances [lmap value [dict get $core_ac zin] {fit::cdiv {1.0 0.0} $value}]
+set admittances [lmap value [dict get $core_ac zin] {meas::divide {1.0 0.0} $value}]
 lassign [band $freqs $admittances] band_freqs band_values
 if {[catch {
     set input [fit::rational $band_freqs $band_values 2 3]

@@ -1,9 +1,8 @@
 package require Tcl 8.6
+package require lombal_meas
 package provide lombal_fit 1.0
 
 namespace eval fit {
-    # Plain decimal numbers only. Tcl itself would also take nan, inf and hex.
-    variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -16,14 +15,9 @@ proc fit::check {condition message} {
     }
 }
 
-proc fit::finite {word} {
-    variable decimal
-    expr {[regexp $decimal $word] && abs(double($word)) < Inf}
-}
-
 proc fit::numbers {what values} {
     foreach value $values {
-        if {![finite $value]} {
+        if {![meas::finite $value]} {
             error "$what: '$value' is not a finite number"
         }
     }
@@ -33,27 +27,6 @@ proc fit::whole {length frequency} {
     set periods [expr {$length * $frequency}]
     check {abs($periods - round($periods)) <= 1e-6} [format \
         "window of %g s holds %.6g periods of %g Hz, not a whole number" $length $periods $frequency]
-}
-
-# COMPLEX ARITHMETIC
-
-proc fit::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
-proc fit::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set size [expr {$br * $br + $bi * $bi}]
-    check {$size != 0} "complex division by zero"
-    list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]
-}
-
-proc fit::cabs {a} {
-    lassign $a ar ai
-    expr {hypot($ar, $ai)}
 }
 
 # TRANSIENT RECORDS
@@ -80,7 +53,7 @@ proc fit::series {path names} {
     # header
     lassign $lines number header
     set first [lindex $header 0]
-    check {![finite $first]} "$path line $number: no header line of vector names"
+    check {![meas::finite $first]} "$path line $number: no header line of vector names"
     check {$first eq "time"} "$path: first column is '$first', expected time"
     set wanted [dict create time 0]
     foreach name $names {
@@ -96,7 +69,7 @@ proc fit::series {path names} {
         check {[llength $row] == $width} \
             "$path line $number: [llength $row] fields where the header has $width"
         foreach word $row {
-            if {![finite $word]} {
+            if {![meas::finite $word]} {
                 error "$path line $number: '$word' is not a finite number"
             }
         }
@@ -187,7 +160,7 @@ proc fit::twotone {times values f1 f2 from length} {
     set result [dict create]
     foreach {name frequency} [list f1 $f1 f2 $f2 low [expr {abs(2 * $f1 - $f2)}] \
             high [expr {2 * $f2 - $f1}] difference [expr {$f2 - $f1}] sum [expr {$f1 + $f2}]] {
-        dict set result $name [cabs [tone $times $values $frequency $from $length]]
+        dict set result $name [meas::magnitude [tone $times $values $frequency $from $length]]
     }
     return $result
 }
@@ -305,7 +278,7 @@ proc fit::polyfit {xs ys powers} {
 proc fit::horner {coefficients s} {
     set sum {0.0 0.0}
     foreach coefficient [lreverse $coefficients] {
-        lassign [cmul $sum $s] re im
+        lassign [meas::multiply $sum $s] re im
         set sum [list [expr {$re + $coefficient}] $im]
     }
     return $sum
@@ -318,8 +291,8 @@ proc fit::evaluate {numerator denominator frequency {scale 1e9}} {
     check {$scale > 0} "evaluate scale must be positive, not $scale"
     set s [list 0.0 [expr {double($frequency) / $scale}]]
     set bottom [horner $denominator $s]
-    check {[cabs $bottom] > 0} "evaluate denominator is zero at $frequency Hz"
-    cdiv [horner $numerator $s] $bottom
+    check {[meas::magnitude $bottom] > 0} "evaluate denominator is zero at $frequency Hz"
+    meas::divide [horner $numerator $s] $bottom
 }
 
 # Routh array, highest power first. A zero anywhere in the first column
@@ -374,7 +347,7 @@ proc fit::rational {freqs values numerator denominator args} {
         check {[llength $value] == 2} "rational value '$value' is not a complex pair"
         numbers "rational value" $value
         check {$frequency > 0} "rational frequency $frequency is not positive"
-        check {[cabs $value] > 0} "rational value at $frequency Hz is zero"
+        check {[meas::magnitude $value] > 0} "rational value at $frequency Hz is zero"
     }
 
     # options
@@ -388,7 +361,7 @@ proc fit::rational {freqs values numerator denominator args} {
                 "rational -iterations must be a positive count, not '$value'"
             set value [scan $value %d]
         } else {
-            check {[finite $value] && $value > 0} "rational $option must be a positive number, not '$value'"
+            check {[meas::finite $value] && $value > 0} "rational $option must be a positive number, not '$value'"
         }
         dict set options $option $value
     }
@@ -404,7 +377,7 @@ proc fit::rational {freqs values numerator denominator args} {
         set power {1.0 0.0}
         set terms [list $power]
         for {set k 1} {$k <= max($m, $n)} {incr k} {
-            lappend terms [set power [cmul $power $s]]
+            lappend terms [set power [meas::multiply $power $s]]
         }
         lappend points $s
         lappend powers $terms
@@ -427,7 +400,7 @@ proc fit::rational {freqs values numerator denominator args} {
                 lappend imaginary [expr {$weight * $y}]
             }
             foreach power [lrange $terms 1 $n] {
-                lassign [cmul $value $power] x y
+                lassign [meas::multiply $value $power] x y
                 lappend real [expr {-$weight * $x}]
                 lappend imaginary [expr {-$weight * $y}]
             }
@@ -454,7 +427,7 @@ proc fit::rational {freqs values numerator denominator args} {
         # weights
         set weights {}
         foreach s $points frequency $freqs {
-            set size [cabs [horner $bottom $s]]
+            set size [meas::magnitude [horner $bottom $s]]
             check {$size > 0} "rational denominator is zero at $frequency Hz at iteration $iteration"
             lappend weights [expr {1.0 / $size}]
         }
@@ -466,7 +439,7 @@ proc fit::rational {freqs values numerator denominator args} {
     # residual
     set sum 0.0
     foreach s $points value $values {
-        lassign [cdiv [cdiv [horner $top $s] [horner $bottom $s]] $value] re im
+        lassign [meas::divide [meas::divide [horner $top $s] [horner $bottom $s]] $value] re im
         set sum [expr {$sum + ($re - 1.0) ** 2 + $im ** 2}]
     }
     dict create numerator $top denominator $bottom residual [expr {sqrt($sum / $count)}] \

@@ -223,6 +223,16 @@ proc meas::multiply {a b} {
     list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
 }
 
+proc meas::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    if {$size == 0} {
+        error "complex division by zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]
+}
+
 proc meas::scale {a factor} {
     lassign $a ar ai
     list [expr {$ar * $factor}] [expr {$ai * $factor}]

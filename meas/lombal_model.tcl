@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require lombal_meas
 package require lombal_fit
 package provide lombal_model 1.0
 
@@ -25,16 +26,16 @@ proc model::block {inputs outputs shifts seconds} {
     set ratios {}
     set harmonics {}
     foreach input $inputs output $outputs second $seconds {
-        lappend squares [expr {[fit::cabs $input] ** 2}]
-        lappend ratios [fit::cdiv $output $input]
-        lappend harmonics [fit::cdiv $second [fit::cmul $input $input]]
+        lappend squares [expr {[meas::magnitude $input] ** 2}]
+        lappend ratios [meas::divide $output $input]
+        lappend harmonics [meas::divide $second [meas::multiply $input $input]]
     }
     lassign [complex_fit $squares $ratios {0 1 2}] gain cubic
-    set magnitude [fit::cabs $gain]
+    set magnitude [meas::magnitude $gain]
     if {$magnitude == 0.0} {
         error "the block has no gain at the tone"
     }
-    set k3 [expr {4.0 / 3.0 * [lindex [fit::cdiv $cubic $gain] 0] / $magnitude ** 2}]
+    set k3 [expr {4.0 / 3.0 * [lindex [meas::divide $cubic $gain] 0] / $magnitude ** 2}]
 
     # the mean moves by k2 |u|^2 / 2
     set shift [lindex [fit::polyfit $squares $shifts {0 1 2}] 1]
@@ -59,17 +60,17 @@ proc model::complex_fit {xs values powers} {
 proc model::cascade {core follower low second} {
     set core_gain [dict get $core gain]
     set follower_gain [dict get $follower gain]
-    set through [expr {[fit::cabs $follower_gain] ** 2}]
-    set reach [expr {[fit::cabs $core_gain] ** 2}]
+    set through [expr {[meas::magnitude $follower_gain] ** 2}]
+    set reach [expr {[meas::magnitude $core_gain] ** 2}]
     set k2c [dict get $core k2]
     set k2f [dict get $follower k2]
 
-    set chain [fit::cmul $core_gain $follower_gain]
-    set turn [fit::cdiv [list [lindex $chain 0] [expr {-[lindex $chain 1]}]] $chain]
-    set mixed [fit::cmul $turn [fit::cmul $second [dict get $core second]]]
+    set chain [meas::multiply $core_gain $follower_gain]
+    set turn [meas::divide [meas::conjugate $chain] $chain]
+    set mixed [meas::multiply $turn [meas::multiply $second [dict get $core second]]]
     set returned [expr {$k2f * ([lindex $low 0] * $k2c * $reach + [lindex $mixed 0]) / ($through * $reach)}]
 
-    set k2 [expr {$k2c * [fit::cabs $low] / $through + $k2f}]
+    set k2 [expr {$k2c * [meas::magnitude $low] / $through + $k2f}]
     set k3 [expr {[dict get $core k3] / $through + [dict get $follower k3] + 4.0 / 3.0 * $returned}]
     dict create gain $chain k2 $k2 k3 $k3
 }

@@ -65,16 +65,6 @@ proc record {count step expression} {
     list $times $values
 }
 
-# COMPLEX HELPERS
-
-test complex-1.1 {product, quotient and magnitude} -body {
-    list [fit::cmul {1 2} {3 -4}] [fit::cdiv {11 2} {3 -4}] [fit::cabs {3 -4}]
-} -match near12 -result {{11 2} {1 2} 5}
-
-test complex-2.1 {division by zero} -body {
-    fit::cdiv {1 0} {0 0}
-} -returnCodes error -result {complex division by zero}
-
 # SERIES
 
 set series [file join $cases fit_series.txt]
@@ -483,10 +473,10 @@ set exact [lmap f $freqs {fit::evaluate $numerator $denominator $f}]
 # at 1.5 GHz to a pole at 3 GHz and a delay of 25 ps
 proc branch {f} {
     set x [expr {$f / 1e9}]
-    set section [fit::cdiv {-3.9 0} [list [expr {1 - ($x / 4.1) ** 2}] [expr {$x / 4.1 / 0.62}]]]
-    set shelf [fit::cdiv [list 1 [expr {$x / 1.5}]] [list 1 [expr {$x / 3.0}]]]
+    set section [meas::divide {-3.9 0} [list [expr {1 - ($x / 4.1) ** 2}] [expr {$x / 4.1 / 0.62}]]]
+    set shelf [meas::divide [list 1 [expr {$x / 1.5}]] [list 1 [expr {$x / 3.0}]]]
     set angle [expr {-2 * $::pi * $f * 25e-12}]
-    fit::cmul [fit::cmul $section $shelf] [list [expr {cos($angle)}] [expr {sin($angle)}]]
+    meas::multiply [meas::multiply $section $shelf] [list [expr {cos($angle)}] [expr {sin($angle)}]]
 }
 set delayed [lmap f $freqs {branch $f}]
 
@@ -522,7 +512,7 @@ test rational-1.5 {delayed branch with a shelf} -body {
     set sum 0.0
     foreach f $freqs value $delayed {
         set model [fit::evaluate [dict get $result numerator] [dict get $result denominator] $f]
-        lassign [fit::cdiv $model $value] re im
+        lassign [meas::divide $model $value] re im
         set sum [expr {$sum + ($re - 1) ** 2 + $im ** 2}]
     }
     set residual [dict get $result residual]

@@ -315,6 +315,17 @@ test row-2.1 {row outside the tolerance} -body {
     meas::row {5e8 1.00001e9 2e9} 1e9
 } -returnCodes error -result {no row at 1e+09 Hz (relative tolerance 1e-06)}
 
+# COMPLEX ARITHMETIC
+
+test complex-1.1 {product, quotient and magnitude, each within 1e-12} -body {
+    set got [concat [meas::multiply {1 2} {3 -4}] [meas::divide {11 2} {3 -4}] [meas::magnitude {3 -4}]]
+    lmap value $got expected {11 2 1 2 5} {expr {abs($value - $expected) <= 1e-12 * abs($expected)}}
+} -result {1 1 1 1 1}
+
+test complex-2.1 {division by zero} -body {
+    meas::divide {1 0} {0 0}
+} -returnCodes error -result {complex division by zero}
+
 # dB AND GAIN STEP
 
 test db-1.1 {magnitudes 5, 0.5, 1 and 2} -body {

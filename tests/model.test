@@ -40,15 +40,15 @@ proc levels {gain k2 k3 second {k5 0.0}} {
     set outputs {}
     set shifts {}
     set seconds {}
-    set size [fit::cabs $gain]
+    set size [meas::magnitude $gain]
     foreach amplitude {0.01 0.02 0.035 0.05 0.06} {
         set input [polar $amplitude 0.3]
         set linear [expr {$size * $amplitude}]
         set factor [expr {1.0 + 0.75 * $k3 * $linear ** 2 + 0.625 * $k5 * $linear ** 4}]
         lappend inputs $input
-        lappend outputs [fit::cmul $gain [list [expr {[lindex $input 0] * $factor}] [expr {[lindex $input 1] * $factor}]]]
+        lappend outputs [meas::multiply $gain [list [expr {[lindex $input 0] * $factor}] [expr {[lindex $input 1] * $factor}]]]
         lappend shifts [expr {0.5 * $k2 * $linear ** 2}]
-        lappend seconds [fit::cmul $second [fit::cmul $input $input]]
+        lappend seconds [meas::multiply $second [meas::multiply $input $input]]
     }
     list $inputs $outputs $shifts $seconds
 }
