@@ -117,13 +117,14 @@ if v(xref.nr) < 0.03
 end
 }
 
-proc tones {source nodes file_stem amplitudes phase} {
-    global step settle window tone
+# One tone run a drive level, each level given as the alter lines that set its sources.
+proc tones {file_stem nodes settings} {
+    global step settle window
     set lines {}
     set index 0
-    foreach amplitude $amplitudes {
+    foreach setting $settings {
         incr index
-        lappend lines "alter @$source\[sin\] = \[ 0 $amplitude $tone 0 0 $phase \]"
+        lappend lines {*}$setting
         lappend lines "tran $step [expr {$settle + $window + 2 * $step}] 0 $step"
         lappend lines "linearize [join $nodes]"
         lappend lines "wrdata ${file_stem}_$index.txt [join $nodes]"
@@ -150,13 +151,26 @@ proc shift_of {table name} {
     expr {$mean - [lindex [dict get $table $name] 0]}
 }
 
+# Input and output tones, output shift and second harmonic at every drive level of a tone run.
+proc readings {file_stem input output} {
+    global tone levels
+    set result {{} {} {} {}}
+    for {set index 1} {$index <= [llength $levels]} {incr index} {
+        set table [series ${file_stem}_$index.txt [list $input $output]]
+        lset result 0 end+1 [amplitude_at $table $input $tone]
+        lset result 1 end+1 [amplitude_at $table $output $tone]
+        lset result 2 end+1 [shift_of $table $output]
+        lset result 3 end+1 [amplitude_at $table $output [expr {2 * $tone}]]
+    }
+    return $result
+}
+
 # CORE WITH ITS LOADS
 # The core on the extracted netlist, driven from 50 ohm through the pad, loaded by the followers
 # and the mixer; read at the pin and at out_cg and out_cs.
-set amplitudes {}
-foreach dbm $levels {
-    lappend amplitudes [model::amplitude $dbm]
-}
+set settings [lmap dbm $levels {
+    list "alter @vsrc\[sin\] = \[ 0 [model::amplitude $dbm] $tone \]"
+}]
 deck core "* lombal model: core with its loads
 .include @HEADER@
 .include @NETLIST@
@@ -178,55 +192,28 @@ let core_p = v(out_cg) / v(rfin)
 let core_n = v(out_cs) / v(rfin)
 let zin = v(rfin) / (-i(vsrc))
 wrdata core_ac.txt core_p core_n zin
-[tones vsrc {v(rfin) v(out_cg) v(out_cs)} core_tone $amplitudes 0]
+[tones core_tone {v(rfin) v(out_cg) v(out_cs)} $settings]
 echo \"deck done\"
 .endc
 .end"
 set bias [levels [spice core]]
 
 set core_ac [meas::load core_ac.txt {core_p complex core_n complex zin complex}]
-set inputs {}
-set outputs_p {}
-set outputs_n {}
-set shifts_p {}
-set shifts_n {}
-set seconds_p {}
-set seconds_n {}
-foreach index {1 2 3 4} {
-    set table [series core_tone_$index.txt {v(rfin) v(out_cg) v(out_cs)}]
-    lappend inputs [amplitude_at $table v(rfin) $tone]
-    foreach branch {p n} node {v(out_cg) v(out_cs)} {
-        lappend outputs_$branch [amplitude_at $table $node $tone]
-        lappend shifts_$branch [shift_of $table $node]
-        lappend seconds_$branch [amplitude_at $table $node [expr {2 * $tone}]]
+foreach branch {p n} node {v(out_cg) v(out_cs)} {
+    set core_readings_$branch [readings core_tone v(rfin) $node]
+    if {[catch {model::block {*}[set core_readings_$branch]} result]} {
+        fail "core $branch fit: $result"
     }
-}
-if {[catch {
-    set core_p [model::block $inputs $outputs_p $shifts_p $seconds_p]
-    set core_n [model::block $inputs $outputs_n $shifts_n $seconds_n]
-} message]} {
-    fail "core fit: $message"
+    set core_$branch $result
 }
 
 # FOLLOWERS WITH THE MIXER
 # Driven in antiphase at out_cg and out_cs through about the core's output resistance, at the
 # levels that the core reached.
-set drive_p {}
-set drive_n {}
-foreach output $outputs_p {
-    lappend drive_p [meas::magnitude $output]
-}
-foreach output $outputs_n {
-    lappend drive_n [meas::magnitude $output]
-}
-set lines {}
-foreach index {1 2 3 4} p $drive_p n $drive_n {
-    lappend lines "alter @vdrive_p\[sin\] = \[ [dict get $bias out_cg] $p $tone \]"
-    lappend lines "alter @vdrive_n\[sin\] = \[ [dict get $bias out_cs] $n $tone 0 0 180 \]"
-    lappend lines "tran $step [expr {$settle + $window + 2 * $step}] 0 $step"
-    lappend lines "linearize v(out_cg) v(out_cs) v(out_p) v(out_n)"
-    lappend lines "wrdata follower_tone_$index.txt v(out_cg) v(out_cs) v(out_p) v(out_n)"
-}
+set settings [lmap p [lindex $core_readings_p 1] n [lindex $core_readings_n 1] {
+    list "alter @vdrive_p\[sin\] = \[ [dict get $bias out_cg] [meas::magnitude $p] $tone \]" \
+        "alter @vdrive_n\[sin\] = \[ [dict get $bias out_cs] [meas::magnitude $n] $tone 0 0 180 \]"
+}]
 deck follower "* lombal model: followers with the mixer
 .include @HEADER@
 .include @NETLIST@
@@ -243,28 +230,15 @@ ac dec 20 1e7 5e9
 let follower_p = v(out_p) / v(out_cg)
 let follower_n = v(out_n) / v(out_cs)
 wrdata follower_ac.txt follower_p follower_n
-[join $lines \n]
+[tones follower_tone {v(out_cg) v(out_cs) v(out_p) v(out_n)} $settings]
 echo \"deck done\"
 .endc
 .end"
 spice follower
 
 set follower_ac [meas::load follower_ac.txt {follower_p complex follower_n complex}]
-foreach branch {p n} {
-    set in_name [dict get {p v(out_cg) n v(out_cs)} $branch]
-    set out_name v(out_$branch)
-    set inputs {}
-    set outputs {}
-    set shifts {}
-    set seconds {}
-    foreach index {1 2 3 4} {
-        set table [series follower_tone_$index.txt [list $in_name $out_name]]
-        lappend inputs [amplitude_at $table $in_name $tone]
-        lappend outputs [amplitude_at $table $out_name $tone]
-        lappend shifts [shift_of $table $out_name]
-        lappend seconds [amplitude_at $table $out_name [expr {2 * $tone}]]
-    }
-    if {[catch {model::block $inputs $outputs $shifts $seconds} result]} {
+foreach branch {p n} input {v(out_cg) v(out_cs)} {
+    if {[catch {model::block {*}[readings follower_tone $input v(out_$branch)]} result]} {
         fail "follower $branch fit: $result"
     }
     set follower_$branch $result
@@ -373,7 +347,7 @@ close $channel
 set amplitude [model::amplitude $twotone_dbm]
 set span [expr {1.0 / ($f2 - $f1)}]
 set model_step [expr {$span / 40000.0}]
-set start [expr {10e-9}]
+set start 10e-9
 deck model "* lombal model: two tones at 2.40 and 2.41 GHz into the Verilog-A model
 vtone1 src 0 dc 0 ac 1 sin(0 $amplitude $f1)
 vtone2 src mid dc 0 sin(0 $amplitude $f2)
