@@ -154,13 +154,13 @@ function bench at 5 ps steps had not finished after 10 minutes at two corners. I
 The first Verilog-A branch wrote each state equation on the node of the state it differentiates, so
 the nodes of the chain carried only a ddt term and no conductance of their own. In ngspice the CG branch
 gave the right response and the CS branch, with the same coefficients, gave D(s) in place of 1/D(s)
-(0.42 - 0.15j where 0.58 - 0.85j was due at 1 GHz). Every state equation now sits on a node that has a unit
+(0.42 - 0.15j where 0.58 - 0.85j was due at 1 GHz, in a scratch ngspice deck of the model alone). Every state equation now sits on a node that has a unit
 conductance to itself (x2 = dx1/dt / wn on node x2, the denominator on node x1), and both branches give
 the response that the coefficients say.
 
 ## One second-order section per branch
 A gain over one second-order section, fitted over 0.3 to 3 GHz, missed the product of the core and
-follower responses by 10 to 12% rms, because the pad adds about 75 degrees of delay-like phase at 2.5 GHz and
+follower responses by 10 to 12% rms (scratch fits to the tt model bench's AC tables), because the pad adds about 75 degrees of delay-like phase at 2.5 GHz and
 the follower into the mixer has a shelf between 0.1 and 1 GHz. Each branch is now rational, a cubic over a
 quartic in f / 1 GHz, fitted by Sanathanan-Koerner iteration over 0.2 to 5 GHz (0.3% rms at tt in a
 scratch fit), and the input is a rational admittance, a quadratic over a cubic.
@@ -168,6 +168,6 @@ scratch fit), and the input is a rational admittance, a quadratic over a cubic.
 ## Model IIP3 2.5 dB under the transistors
 The first cascade of the core and follower polynomials counted the core's second harmonic in phase
 with the fundamental where it meets the follower's square law. At tt the model gave an IIP3 of -2.67 dBm
-against -0.18 dBm from the transistor two-tone (`make twotone`). The core bench now reads the second
+(`signoff sim signoff/lombal.toml model` before the fix) against -0.18 dBm from the transistor two-tone (`make twotone`). The core bench now reads the second
 harmonic's phase at out_cg and out_cs, and the cascade keeps only the part of the returned product in
 phase with the fundamental. The model gives -1.78 dBm; doc/model.md splits the remaining 1.6 dB.
