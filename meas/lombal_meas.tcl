@@ -373,3 +373,68 @@ proc meas::report {body} {
     }
     puts [join $lines \n]
 }
+
+# OPERATING POINT AID
+
+# Reads the lines that the oppoint deck echoes: "margin DEVICE vds vdsat margin id gm gds",
+# "cap NODE PART farad", "behind NODE PART farad" and "node NODE farad siemens".
+proc meas::oppoint {path} {
+    if {![file isfile $path]} {
+        error "$path: file not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set margins {}
+    set parts [dict create]
+    set nodes [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [fields $line]
+        set kind [lindex $words 0]
+        switch -- $kind {
+            margin - cap - behind - node {}
+            default continue
+        }
+        set counts {margin 8 cap 4 behind 4 node 4}
+        if {[llength $words] != [dict get $counts $kind]} {
+            error "$path line $number: '$kind' line with [llength $words] fields"
+        }
+        foreach word [lrange $words [expr {$kind eq "margin" ? 2 : ($kind eq "node" ? 2 : 3)}] end] {
+            if {![finite $word]} {
+                error "$path line $number: '$word' is not a finite number"
+            }
+        }
+        switch -- $kind {
+            margin {lappend margins [lindex $words 1] [lindex $words 4]}
+            cap {dict lappend parts [lindex $words 1] [lindex $words 2] [lindex $words 3]}
+            behind {dict lappend parts [lindex $words 1],behind [lindex $words 2] [lindex $words 3]}
+            node {dict set nodes [lindex $words 1] [lrange $words 2 3]}
+        }
+    }
+    if {![llength $margins]} {
+        error "$path: no device margins"
+    }
+    foreach node {out_cg out_cs} {
+        if {![dict exists $nodes $node]} {
+            error "$path: no admittance of $node"
+        }
+        if {![dict exists $parts $node]} {
+            error "$path: no capacitance parts of $node"
+        }
+    }
+    dict create margins $margins parts $parts nodes $nodes
+}
+
+# Devices under the margin, lowest first.
+proc meas::under {margins limit} {
+    set low {}
+    foreach {device margin} $margins {
+        if {$margin < $limit} {
+            lappend low [list $device $margin]
+        }
+    }
+    lsort -real -index 1 $low
+}
