@@ -20,13 +20,18 @@ proc meas::fields {line} {
     regexp -all -inline {\S+} $line
 }
 
-proc meas::table {path} {
+proc meas::contents {path} {
     if {![file isfile $path]} {
         error "$path: file not found"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+proc meas::table {path} {
+    set text [contents $path]
 
     set lines {}
     set number 0
@@ -379,12 +384,7 @@ proc meas::report {body} {
 # Reads the lines that the oppoint deck echoes: "margin DEVICE vds vdsat margin id gm gds",
 # "cap NODE PART farad", "behind NODE PART farad" and "node NODE farad siemens".
 proc meas::oppoint {path} {
-    if {![file isfile $path]} {
-        error "$path: file not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [contents $path]
 
     set margins {}
     set parts [dict create]
