@@ -66,6 +66,14 @@ CROSSINGS := ss_lowrc_cold,ff_highrc_cold,tt_highrc_hot,ff_highrc_hot,ss_lowrc_h
 crossings: netlist layout
 	signoff sim aids/lombal_crossings.toml ac sparam noise startup --corner $(CROSSINGS) --samples 0 -j 4
 
+# WIRE RESISTANCE
+# The ac bench with the core's wire resistance extracted, to set beside signoff/lombal.toml, which
+# extracts capacitance only. signoff sim exits 1 whenever a row misses, as the pending rows do, so
+# that status is let through.
+.PHONY: rc
+rc: netlist layout
+	signoff sim aids/lombal_rc.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/signoff/lombal_rc || test $$? -eq 1
+
 # TWO TONES ON THE TRANSISTORS
 # The whole circuit at tt, about 5 minutes; doc/model.md keeps its IIP3 beside the model's.
 twotone: netlist layout
@@ -75,10 +83,15 @@ twotone: netlist layout
 gmid:
 	tclsh scripts/gmid.tcl build/gmid
 
-# Per-device operating point on the schematic, which the judged benches cannot read once the core is extracted.
+# Per-device operating point on the schematic, which the judged benches cannot read once the core is
+# extracted. meas/oppoint.tcl adds the load-node capacitance by contributor and fails when a listed
+# device is under 50 mV over Vdsat.
+OPPOINT_LOG := build/signoff/lombal_aids.sim.oppoint/spec/oppoint/$(CORNER)/run.log
+
 oppoint: netlist
 	signoff sim aids/lombal_aids.toml oppoint --schematic --corner $(CORNER)
-	@grep -vE '^(Doing analysis|Using SPARSE|Note:|No\. of Data|Warning|[[:space:]]*$$)' build/signoff/lombal_aids.sim.oppoint/spec/oppoint/$(CORNER)/run.log
+	@grep -vE '^(Doing analysis|Using SPARSE|Note:|No\. of Data|Warning|margin |cap |behind |node |[[:space:]]*$$)' $(OPPOINT_LOG)
+	tclsh meas/oppoint.tcl $(OPPOINT_LOG)
 
 clean:
 	rm -rf build
@@ -126,5 +139,5 @@ example: build/ip/lombal.spice
 	@grep -q '^\.include .*/build/ip/lombal\.spice$$' $(EXAMPLE)/lombal_example.spice || { echo "the netlist does not include build/ip/lombal.spice"; exit 1; }
 	cd $(EXAMPLE) && PDK=ihp-sg13g2 ngspice -b lombal_example.spice > lombal_example.log 2>&1
 	@! grep -iE 'error|fatal|can.t (open|find)|singular|no convergence|unknown (model|subckt|device)' $(EXAMPLE)/lombal_example.log || { echo "ngspice failed, see $(EXAMPLE)/lombal_example.log"; exit 1; }
-	@awk '$$1 == "gain_1ghz_db" { found = 1; if ($$3 + 0 < 13 || $$3 + 0 > 17) exit 1; printf "lombal example at tt, high range: differential gain %.2f dB at 1 GHz\n", $$3 } \
+	@awk '$$1 == "gain_1ghz_db" { found = 1; if ($$3 + 0 < 15 || $$3 + 0 > 19) exit 1; printf "lombal example at tt, high range: differential gain %.2f dB at 1 GHz\n", $$3 } \
 	  END { if (!found) exit 1 }' $(EXAMPLE)/lombal_example.log || { echo "no plausible gain_1ghz_db in $(EXAMPLE)/lombal_example.log"; exit 1; }

@@ -102,7 +102,7 @@ vdd vdd 0 @VDD@
 rhi vdd hi_gain 1k
 xlo lo_ip lo_in lo_qp lo_qn 0 lombal_lo level=@VDD@
 xref vdd 0 i_cg i_cs i_casc i_sf i_sink lombal_ref
-xreplica vdd 0 i_cg i_cs i_casc i_sf i_sink vb_cg vb_cs vb_casc vb_sf vb_sink lombal_replica
+xreplica vdd 0 i_cg i_cs i_casc i_sf i_sink vb_cg vb_cs vb_casc vb_sf vb_sink vb_rel lombal_replica
 xsf vdd 0 out_cg out_cs vb_sf vb_sink out_p out_n lombal_sf
 xmixer 0 out_p out_n lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn lombal_mixer
 * The beta multiplier has a second, dead state; start every solution from the running one.
@@ -178,7 +178,7 @@ $common
 vsrc src 0 dc 0 ac 1 sin(0 0 $tone)
 xsource src rfin 0 lombal_source cblock=1u
 xpad rfin rf_in 0 lombal_pad
-xcore vdd 0 rf_in vb_cg vb_cs vb_casc hi_gain out_cg out_cs lombal_core
+xcore vdd 0 rf_in vb_cg vb_cs vb_casc vb_rel hi_gain out_cg out_cs lombal_core
 .control
 set wr_singlescale
 set wr_vecnames
@@ -304,13 +304,44 @@ proc complex_at {freqs values frequency} {
         [meas::at $freqs [lmap value $values {lindex $value 1}] $frequency]
 }
 
+# Rational fit at the first order of the list that gives a stable fit passing the check. A cubic
+# over a quartic can put a pole right of the axis on a response that hardly rolls off, or an
+# admittance can turn active far out of band; the lower orders are then tried as well and the
+# fit with the least residual is taken. model_gain shows what that costs.
+proc best_fit {freqs values orders {check {}}} {
+    set best {}
+    set message "no order tried"
+    foreach {zeros poles} $orders {
+        if {[catch {
+            set result [fit::rational $freqs $values $zeros $poles]
+            if {$check ne {}} {
+                {*}$check [dict get $result numerator] [dict get $result denominator]
+            }
+        } message]} {
+            continue
+        }
+        dict set result order $zeros/$poles
+        if {$best eq {} || [dict get $result residual] < [dict get $best residual]} {
+            set best $result
+        }
+        if {$best ne {} && $zeros == [lindex $orders 0] && $poles == [lindex $orders 1]} {
+            break
+        }
+    }
+    if {$best eq {}} {
+        error $message
+    }
+    return $best
+}
+
 set parameters {}
 foreach branch {p n} {
     set products [lmap core [dict get $core_ac core_$branch] follower [dict get $follower_ac follower_$branch] {
         meas::multiply $core $follower
     }]
     lassign [band $freqs $products] band_freqs band_values
-    if {[catch {fit::rational $band_freqs $band_values 3 4} section]} {
+
+    if {[catch {best_fit $band_freqs $band_values {3 4 2 4 3 3 2 3 1 2}} section]} {
         fail "branch $branch response: $section"
     }
     set low [complex_at $freqs [dict get $follower_ac follower_$branch] [expr {$f2 - $f1}]]
@@ -319,21 +350,18 @@ foreach branch {p n} {
     lappend parameters {*}[coefficients b _$branch [dict get $section numerator] 0] \
         {*}[coefficients a _$branch [dict get $section denominator] 1] \
         k2_$branch [dict get $chain k2] k3_$branch [dict get $chain k3] vdc_$branch [dict get $bias out_$branch]
-    puts "fit: branch $branch rms error [format %.4f [dict get $section residual]],\
+    puts "fit: branch $branch order [dict get $section order], rms error [format %.4f [dict get $section residual]],\
         k2 [format %.4g [dict get $chain k2]] 1/V, k3 [format %.4g [dict get $chain k3]] 1/V^2"
 }
 
 set admittances [lmap value [dict get $core_ac zin] {meas::divide {1.0 0.0} $value}]
 lassign [band $freqs $admittances] band_freqs band_values
-if {[catch {
-    set input [fit::rational $band_freqs $band_values 2 3]
-    model::passive [dict get $input numerator] [dict get $input denominator]
-} message]} {
-    fail "input admittance: $message"
+if {[catch {best_fit $band_freqs $band_values {2 3 1 2 2 2 1 1} model::passive} input]} {
+    fail "input admittance: $input"
 }
 lappend parameters {*}[coefficients c "" [dict get $input numerator] 0] \
     {*}[coefficients d "" [dict get $input denominator] 1]
-puts "fit: input admittance rms error [format %.4f [dict get $input residual]]"
+puts "fit: input admittance order [dict get $input order], rms error [format %.4f [dict get $input residual]]"
 
 set card "lombal_model lombal"
 foreach {name value} $parameters {

@@ -4,10 +4,10 @@
 
 * BIAS
 xref vdd vss i_cg i_cs i_casc i_sf i_sink lombal_ref
-xreplica vdd vss i_cg i_cs i_casc i_sf i_sink vb_cg vb_cs vb_casc vb_sf vb_sink lombal_replica
+xreplica vdd vss i_cg i_cs i_casc i_sf i_sink vb_cg vb_cs vb_casc vb_sf vb_sink vb_rel lombal_replica
 
 * BALUN CORE WITH ITS RANGE SWITCH
-xcore vdd vss rf_in vb_cg vb_cs vb_casc hi_gain out_cg out_cs lombal_core
+xcore vdd vss rf_in vb_cg vb_cs vb_casc vb_rel hi_gain out_cg out_cs lombal_core
 
 * FOLLOWERS AND MIXER LOAD
 xsf vdd vss out_cg out_cs vb_sf vb_sink out_p out_n lombal_sf

@@ -10,6 +10,7 @@ C {iopin.sym} -400 -540 0 0 {name=p3 lab=rf_in}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=vb_cg}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=vb_cs}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=vb_casc}
+C {iopin.sym} -400 -390 0 0 {name=p8 lab=vb_rel}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=hi_gain}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=out_cg}
 C {iopin.sym} -400 -330 0 0 {name=p10 lab=out_cs}
@@ -18,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=out_cg}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vb_cg}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {CG unit: 4 x 25 um at 12 uA/um (gm/Id 12) gives gm+gmb 16 mS, Rin 50 ohm with RB} 40 -50 0 0 0.2 0.2 {}
+T {CG unit: 4 x 25 um from 6 mirror units gives gm+gmb about 14 mS at tt, Rin near 50 ohm with RB} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=MCG2 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 -30 0 1 {name=l5 sig_type=std_logic lab=out_cg}
 C {lab_pin.sym} 100 0 0 0 {name=l6 sig_type=std_logic lab=vb_cg}
@@ -115,16 +116,16 @@ C {lab_pin.sym} 1820 270 0 1 {name=l77 sig_type=std_logic lab=d_cs}
 C {lab_pin.sym} 1780 300 0 0 {name=l78 sig_type=std_logic lab=g_cs}
 C {lab_pin.sym} 1820 330 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 300 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MCASC l=0.13u w=240u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MCASC l=0.13u w=360u ng=144 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l81 sig_type=std_logic lab=out_cs}
 C {lab_pin.sym} -20 600 0 0 {name=l82 sig_type=std_logic lab=vb_casc}
 C {lab_pin.sym} 20 630 0 1 {name=l83 sig_type=std_logic lab=d_cs}
 C {lab_pin.sym} 20 600 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {cascode at 60% of the CS width: less drain capacitance on out_cs, keeps CS Cgd Miller off rf_in} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 600 0 0 {name=RB w=2e-6 l=50.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {cascode 360 um at 90% of the CS width: low Vdsat, so the CS and the cascode share the out_cs headroom at ff_hot} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 600 0 0 {name=RB w=2e-6 l=77e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 1 {name=l85 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 600 630 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {RB 180 ohm: sets V(rf_in) 0.22 V, Rin = Rcg || RB} 640 550 0 0 0.2 0.2 {}
+T {RB 270 ohm: the CG carries more of the match, so RB adds less input noise; longer, rf_in rises and the CG runs short of Vds at ff_hot} 640 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CC2 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l87 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 800 630 0 1 {name=l88 sig_type=std_logic lab=g_cs}
@@ -136,7 +137,7 @@ T {RG 20 kohm rppd: CS gate bias, far above the source impedance} 1040 550 0 0 0
 C {sg13g2_pr/rsil.sym} 0 900 0 0 {name=R1B1 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 870 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 930 0 1 {name=l92 sig_type=std_logic lab=r1b_1}
-T {R1b: 17 units of 27.5 ohm rsil, shorted in the low range; R1 of 19 units keeps the CG 50 mV over Vdsat at ff_hot} 40 850 0 0 0.2 0.2 {}
+T {R1b: 15 units of 27.5 ohm rsil, shorted in the low range; R1 of 17 units keeps the CG Vds at ff_hot, where its gain otherwise falls and the balance with it} 40 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 100 900 0 0 {name=R1B2 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 870 0 1 {name=l93 sig_type=std_logic lab=r1b_1}
 C {lab_pin.sym} 100 930 0 1 {name=l94 sig_type=std_logic lab=r1b_2}
@@ -177,14 +178,8 @@ C {sg13g2_pr/rsil.sym} 1300 900 0 0 {name=R1B14 w=2e-6 l=6.6e-6 model=rsil body=
 C {lab_pin.sym} 1300 870 0 1 {name=l117 sig_type=std_logic lab=r1b_13}
 C {lab_pin.sym} 1300 930 0 1 {name=l118 sig_type=std_logic lab=r1b_14}
 C {sg13g2_pr/rsil.sym} 1400 900 0 0 {name=R1B15 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 870 0 1 {name=l119 sig_type=std_logic lab=r1b_14}
-C {lab_pin.sym} 1400 930 0 1 {name=l120 sig_type=std_logic lab=r1b_15}
-C {sg13g2_pr/rsil.sym} 1500 900 0 0 {name=R1B16 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 870 0 1 {name=l121 sig_type=std_logic lab=r1b_15}
-C {lab_pin.sym} 1500 930 0 1 {name=l122 sig_type=std_logic lab=r1b_16}
-C {sg13g2_pr/rsil.sym} 1600 900 0 0 {name=R1B17 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 870 0 1 {name=l123 sig_type=std_logic lab=r1b_16}
-C {lab_pin.sym} 1600 930 0 1 {name=l124 sig_type=std_logic lab=mid_cg}
+C {lab_pin.sym} 1400 870 0 1 {name=lr1b15a sig_type=std_logic lab=r1b_14}
+C {lab_pin.sym} 1400 930 0 1 {name=lr1b15b sig_type=std_logic lab=mid_cg}
 C {sg13g2_pr/rsil.sym} 0 1100 0 0 {name=R1A1 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1070 0 1 {name=l129 sig_type=std_logic lab=mid_cg}
 C {lab_pin.sym} 0 1130 0 1 {name=l130 sig_type=std_logic lab=r1a_1}
@@ -195,7 +190,7 @@ C {lab_pin.sym} 100 1130 0 1 {name=l132 sig_type=std_logic lab=out_cg}
 C {sg13g2_pr/rsil.sym} 0 1300 0 0 {name=R2BP1 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1330 0 1 {name=l134 sig_type=std_logic lab=r2p_1}
-T {R2: strings of 10 and 9 units in parallel, 131 ohm, set for balance with the Cc2 divider and the CG ro} 40 1250 0 0 0.2 0.2 {}
+T {R2: strings of 6 and 7 units in parallel, 89 ohm, set for balance with the CS at 9 mirror units} 40 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 100 1300 0 0 {name=R2BP2 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1270 0 1 {name=l135 sig_type=std_logic lab=r2p_1}
 C {lab_pin.sym} 100 1330 0 1 {name=l136 sig_type=std_logic lab=r2p_2}
@@ -207,19 +202,7 @@ C {lab_pin.sym} 300 1270 0 1 {name=l139 sig_type=std_logic lab=r2p_3}
 C {lab_pin.sym} 300 1330 0 1 {name=l140 sig_type=std_logic lab=r2p_4}
 C {sg13g2_pr/rsil.sym} 400 1300 0 0 {name=R2BP5 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1270 0 1 {name=l141 sig_type=std_logic lab=r2p_4}
-C {lab_pin.sym} 400 1330 0 1 {name=l142 sig_type=std_logic lab=r2p_5}
-C {sg13g2_pr/rsil.sym} 500 1300 0 0 {name=R2BP6 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 1270 0 1 {name=l143 sig_type=std_logic lab=r2p_5}
-C {lab_pin.sym} 500 1330 0 1 {name=l144 sig_type=std_logic lab=r2p_6}
-C {sg13g2_pr/rsil.sym} 600 1300 0 0 {name=R2BP7 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1270 0 1 {name=l145 sig_type=std_logic lab=r2p_6}
-C {lab_pin.sym} 600 1330 0 1 {name=l146 sig_type=std_logic lab=r2p_7}
-C {sg13g2_pr/rsil.sym} 700 1300 0 0 {name=R2BP8 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1270 0 1 {name=l147 sig_type=std_logic lab=r2p_7}
-C {lab_pin.sym} 700 1330 0 1 {name=l148 sig_type=std_logic lab=r2p_8}
-C {sg13g2_pr/rsil.sym} 800 1300 0 0 {name=R2BP9 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1270 0 1 {name=l149 sig_type=std_logic lab=r2p_8}
-C {lab_pin.sym} 800 1330 0 1 {name=l150 sig_type=std_logic lab=mid_cs}
+C {lab_pin.sym} 400 1330 0 1 {name=l142 sig_type=std_logic lab=mid_cs}
 C {sg13g2_pr/rsil.sym} 1000 1300 0 0 {name=R2AP w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1270 0 1 {name=l153 sig_type=std_logic lab=mid_cs}
 C {lab_pin.sym} 1000 1330 0 1 {name=l154 sig_type=std_logic lab=out_cs}
@@ -241,13 +224,7 @@ C {lab_pin.sym} 400 1470 0 1 {name=l163 sig_type=std_logic lab=r2q_4}
 C {lab_pin.sym} 400 1530 0 1 {name=l164 sig_type=std_logic lab=r2q_5}
 C {sg13g2_pr/rsil.sym} 500 1500 0 0 {name=R2BQ6 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1470 0 1 {name=l165 sig_type=std_logic lab=r2q_5}
-C {lab_pin.sym} 500 1530 0 1 {name=l166 sig_type=std_logic lab=r2q_6}
-C {sg13g2_pr/rsil.sym} 600 1500 0 0 {name=R2BQ7 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1470 0 1 {name=l167 sig_type=std_logic lab=r2q_6}
-C {lab_pin.sym} 600 1530 0 1 {name=l168 sig_type=std_logic lab=r2q_7}
-C {sg13g2_pr/rsil.sym} 700 1500 0 0 {name=R2BQ8 w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1470 0 1 {name=l169 sig_type=std_logic lab=r2q_7}
-C {lab_pin.sym} 700 1530 0 1 {name=l170 sig_type=std_logic lab=mid_cs}
+C {lab_pin.sym} 500 1530 0 1 {name=l166 sig_type=std_logic lab=mid_cs}
 C {sg13g2_pr/rsil.sym} 1000 1500 0 0 {name=R2AQ w=2e-6 l=6.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1470 0 1 {name=l173 sig_type=std_logic lab=mid_cs}
 C {lab_pin.sym} 1000 1530 0 1 {name=l174 sig_type=std_logic lab=out_cs}
@@ -276,40 +253,56 @@ C {lab_pin.sym} 220 1900 0 1 {name=lsw9 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 180 1930 0 0 {name=lsw10 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 220 1960 0 1 {name=lsw11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1930 0 1 {name=lsw12 sig_type=std_logic lab=vdd}
-T {second stage drives the 150 um of switch gates} 240 1880 0 0 0.2 0.2 {}
+T {second stage drives the 228 um of switch gates} 240 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2080 0 0 {name=MI2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2050 0 1 {name=lsw13 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 180 2080 0 0 {name=lsw14 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 220 2110 0 1 {name=lsw15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2080 0 1 {name=lsw16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=60u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=48u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1900 0 1 {name=lsw17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 1930 0 0 {name=lsw18 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 520 1960 0 1 {name=lsw19 sig_type=std_logic lab=mid_cg}
 C {lab_pin.sym} 520 1930 0 1 {name=lsw20 sig_type=std_logic lab=vdd}
-T {shorts R1b in the low range: Ron under half of R1a, small enough that its drain adds little to mid_cg} 540 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=210u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shorts R1b in the low range: 48 um keeps the step over 10.5 dB at ss_hot, while its drain on mid_cg stays about 25 fF} 540 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=180u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1900 0 1 {name=lsw21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 1930 0 0 {name=lsw22 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 720 1960 0 1 {name=lsw23 sig_type=std_logic lab=mid_cs}
 C {lab_pin.sym} 720 1930 0 1 {name=lsw24 sig_type=std_logic lab=vdd}
-T {shorts R2b: 3.5x MSW1; the two are sized together to centre the step over the corners} 740 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2230 0 0 {name=CT1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+T {shorts R2b: 3.75x MSW1; the two are sized together to centre the step over the corners} 740 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2230 0 0 {name=CT1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2200 0 1 {name=lsw25 sig_type=std_logic lab=out_cg}
 C {lab_pin.sym} 500 2260 0 1 {name=lsw26 sig_type=std_logic lab=ct_cg}
-T {Ct 0.4 pF: keeps the low-range out_cg pole where the high range has it} 540 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2380 0 0 {name=MCT1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ct 0.8 pF: lowers the low-range pole toward the high range's, so the step holds its value up to 2.5 GHz; off, it adds only the switch's drain through its plate} 540 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2380 0 0 {name=MCT1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2350 0 1 {name=lsw27 sig_type=std_logic lab=ct_cg}
 C {lab_pin.sym} 480 2380 0 0 {name=lsw28 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 520 2410 0 1 {name=lsw29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 2380 0 1 {name=lsw30 sig_type=std_logic lab=vss}
-T {grounds Ct in the low range, Ron 25 ohm, small off capacitance in the high range} 540 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2230 0 0 {name=CT2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+T {grounds Ct in the low range, Ron about 50 ohm beside the 0.8 pF; 12 um keeps its off drain, seen through Ct, near 8 fF in the high range} 540 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2230 0 0 {name=CT2 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2200 0 1 {name=lsw31 sig_type=std_logic lab=out_cs}
 C {lab_pin.sym} 700 2260 0 1 {name=lsw32 sig_type=std_logic lab=ct_cs}
 T {same on out_cs} 740 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2380 0 0 {name=MCT2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2380 0 0 {name=MCT2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2350 0 1 {name=lsw33 sig_type=std_logic lab=ct_cs}
 C {lab_pin.sym} 680 2380 0 0 {name=lsw34 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 720 2410 0 1 {name=lsw35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 2380 0 1 {name=lsw36 sig_type=std_logic lab=vss}
+T {HEADROOM RELIEF} 0 2530 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPR1 l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=lpr1a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2700 0 0 {name=lpr1b sig_type=std_logic lab=vb_rel}
+C {lab_pin.sym} 20 2730 0 1 {name=lpr1c sig_type=std_logic lab=out_cs}
+C {lab_pin.sym} 20 2700 0 1 {name=lpr1d sig_type=std_logic lab=vdd}
+T {PMOS sources beside R2: two units, each carrying the replica diode current (0.24 mA at tt), so the CS cascode keeps its Vdsat at ff_hot; more units cost noise on out_cs} 40 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 2700 0 0 {name=MPR2 l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 2670 0 1 {name=lpr2a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 2700 0 0 {name=lpr2b sig_type=std_logic lab=vb_rel}
+C {lab_pin.sym} 140 2730 0 1 {name=lpr2c sig_type=std_logic lab=out_cs}
+C {lab_pin.sym} 140 2700 0 1 {name=lpr2d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1000 2700 0 0 {name=CDREL model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2670 0 1 {name=lpr9a sig_type=std_logic lab=vb_rel}
+C {lab_pin.sym} 1000 2730 0 1 {name=lpr9b sig_type=std_logic lab=vdd}
+T {gate held to vdd, so supply noise moves the sources' gate and source together} 1040 2650 0 0 0.2 0.2 {}

@@ -15,6 +15,7 @@ cw_vb_cs vb_cs vss 20f
 cw_vb_casc vb_casc vss 20f
 cw_vb_sf vb_sf vss 20f
 cw_vb_sink vb_sink vss 20f
+cw_vb_rel vb_rel vss 20f
 cw_i_cg i_cg vss 10f
 cw_i_cs i_cs vss 10f
 cw_i_casc i_casc vss 10f
@@ -53,6 +54,7 @@ cw_replica_s_ca xreplica.s_ca vss 2f
 cw_replica_s_sf xreplica.s_sf vss 2f
 cw_replica_o_sk xreplica.o_sk vss 2f
 cw_replica_g_sk xreplica.g_sk vss 2f
+cw_replica_rl_d xreplica.rl_d vss 2f
 cw_replica_rb1 xreplica.rb1 vss 1f
 cw_replica_rb2 xreplica.rb2 vss 1f
 cw_replica_rb3 xreplica.rb3 vss 1f

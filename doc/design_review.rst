@@ -144,3 +144,133 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
      - serious
      - Not fixed. The reference's own gm.Rref falls from 1.26 at tt to 1.12 at ss_cold and the CG gm.R1 from 7.8 to 6.1, with R1 taken as the DC drop over the CG current (``make oppoint``), because its pair moves toward strong inversion at -40 C. Three attempts (a pair at the core length, a CTAT resistor, a wider and longer CG) are in doc/failures.md. gain_high (12.70 dB) and function (13.80 dB) at ss_cold are pending.
      - ``ac`` gain_high_min_db at ss_cold; ``make oppoint`` prints ref_gm_r and cg_gm_r1.
+
+Signal-path redesign
+--------------------
+
+R24 to R38 came from the third review, of the drawn core at five corners, and R39 to R41 from the
+fourth, which added the wiring of the drawn core to the schematic node by node. They showed that the
+open rows could not close by sizing alone. The plan was changed as follows and handed, with the
+specification, to one reviewer who had no part in it.
+
+- Mixer switches of 4 um in place of 8 um, chosen from the baseband side (see D9).
+- Followers at five mirror units, sinks at L 0.5 um, follower output DC about 0.32 V at tt.
+- Beta-multiplier pair at L 0.13 um and the core's density, CG at six mirror units, RB 245 ohm,
+  R1 of 18 units, R2 strings of 6 and 7 units.
+- Two PMOS sources beside R2 on out_cs, fed from a replica diode line through a 10 kohm filter, and
+  a 360 um cascode. No source on out_cg, where its noise costs six to nine times more (R36).
+- CS replica and cascode replica from four unit instances each.
+- The range switch stays as PMOS across the upper segments (48 um and 180 um) with 0.8 pF trim
+  capacitors. A DC-blocked rsil shunt to vss (R38) was not taken: on out_cs it would be about 30 ohm
+  and need 13 to 30 pF of blocking capacitance, whose bottom plate and switch drain would put about
+  300 fF on out_cs in the high range.
+- The core redrawn with links on the layer of the rsil heads, via arrays and current-density widths,
+  the CG units spread over the array and R1a and R2a at the row centre, and a make target outside CI
+  that extracts resistance as well.
+
+The budget on the schematic was gain_high at least 14.5 dB, NF at most 4.3 dB, step 11 to 13 dB,
+S11 at most -9 dB, nominal imbalance within 0.5 dB and 3 degrees, 50 mV over Vdsat on every core,
+follower and sink device, and 22 mW at tt. The reviewer worked the plan by hand and simulated
+nothing, so where a finding disagrees with a measured figure the measurement stands. Scratch runs
+named below are ``signoff sim --schematic`` runs of this revision's netlists, with the drawn core's
+wiring capacitance added node by node where they say so; they are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Each link between rsil units passed one Via2 cut at each end, about 18 ohm on a 27.5 ohm unit. With resistance extracted, gain_high fell from 13.42 to 10.13 dB and the step from 11.36 to 6.74 dB at tt.
+     - fatal
+     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners.
+     - ``make rc`` against the CI run (doc/crossings.md).
+   * - R25
+     - One 5 um replica device set vb_cs for all 16 CS units and gave about 85% of the amplitude-balance variance.
+     - serious
+     - CS replica and cascode replica from four unit instances each at the core's density.
+     - ``balance`` rows at five corners.
+   * - R26
+     - The model is 0.39 to 0.55 dB above the transistors where the two tones sit, while model_gain checks 1 GHz alone.
+     - serious
+     - Not in this revision: the model is refitted on the new circuit when its repairs are made.
+     - ``model`` bench.
+   * - R27
+     - The model's block benches leave out the top-level wire loads, which explains 0.2 dB of model_gain.
+     - serious
+     - Not in this revision, as R26.
+     - ``model`` bench.
+   * - R28
+     - Strings, out_cs, the d_cs trunk and the cascode columns carried more current than the kit's current-density rules allow for their widths and cuts.
+     - serious
+     - Every wire and via of the core is sized in layout/lombal_core.tcl from the largest corner current and the limits of the process specification (section on current density), which sit in its parameter block.
+     - ``make rc``; the layout script's parameters.
+   * - R29
+     - The CG units sat as two pairs at the array centre and R1a and R2a about 100 um apart.
+     - serious
+     - CG units at sites (1,1), (1,3), (2,1) and (2,3), counted from zero, of the 4 x 5 array, with a CS unit between each pair and the centroid kept; R1a and R2a side by side at the row centre.
+     - ``balance`` and step rows on the extracted core.
+   * - R30
+     - At ff_hot the CS cascode was 35 mV under Vdsat and the CG 3 mV over it; no check held the 50 mV target.
+     - serious
+     - PMOS sources beside R2 and a 360 um cascode. ``make oppoint`` lists every device under 50 mV and exits 1. Not met in full: the cascode keeps 19 mV at ff_hot, the sinks 37 mV at ss_cold and the CS units 49 mV at ss_hot (doc/failures.md).
+     - ``make oppoint CORNER=...``
+   * - R31
+     - The CG branch fell 4.6 dB from 0.4 to 2.5 GHz; out_cg carried about 240 fF.
+     - serious
+     - Mixer switches of 4 um, smaller range switch on mid_cg, trim switch behind a 0.8 pF plate. ``make oppoint`` prints each load node's capacitance by contributor; out_cg still carries about 210 fF on the schematic (D2).
+     - ``ac`` gain_high; ``make oppoint``.
+   * - R32
+     - The datasheet claims more for the model than it covers and leaves out operating conditions.
+     - moderate
+     - Not in this revision: the datasheet is rewritten with the model's repairs.
+     - the datasheet.
+   * - R33
+     - The injector fault failed at tt only through the 150 ns window.
+     - minor
+     - On the new reference the patched copy stays under 1% of its current 150 ns after release at all five corners; the patch header says so.
+     - the injector fault.
+   * - R34
+     - out_cg may carry about 85 fF for a 1 dB fall at 2.5 GHz, or 125 fF for 2 dB.
+     - serious
+     - Not met: 210 fF on the schematic and about 245 fF with the drawn wiring at ss_hot (D2).
+     - ``make oppoint``; ``ac`` gain_high.
+   * - R35
+     - out_cg and out_cs must share one time constant within about 15%.
+     - serious
+     - Not met: the ratio is 1.9 to 2.4 over the corners (``make oppoint``). The balance_phase row holds, 8.3 degrees worst in the scratch run with wiring added (D2).
+     - ``balance`` rows; ``make oppoint``.
+   * - R36
+     - A PMOS source on out_cg adds 2 gamma dV/Vov times the R1 noise.
+     - serious
+     - Sources only on out_cs, two 8 um units; a third unit cost 0.04 dB of NF at ss_hot in a scratch run and was left out.
+     - ``nf_high`` at ss_hot and ff_hot.
+   * - R37
+     - The reviewer took Gin_cg from the ro-limited gain and found 59% of the CG noise cancelled.
+     - partly wrong
+     - The CG gives 4.7% of the differential output noise at ss_hot, 2.5 GHz, in a scratch noise-share run with wiring added.
+     - ``make oppoint`` CG share.
+   * - R38
+     - The 60 um PMOS in series with a 55 ohm segment did not track rsil, so the step spread 10.3 to 13.7 dB and reached 14.4 dB at a crossing.
+     - serious
+     - Switches of 48 and 180 um with 0.8 pF trims hold the step at 10.6 to 12.0 dB over the corners in the scratch run with wiring added. The shunt form was not taken (see the plan above).
+     - step rows at five corners; ``make crossings``.
+   * - R39
+     - Even with every lever of the plan, NF stays about 0.2 dB over 4.5 dB at ss_hot once the drawn core's penalty is added.
+     - serious
+     - Not closed: see D1 and the pending list.
+     - ``nf_high`` at ss_hot on the extracted core.
+   * - R40
+     - 8 um switches with a follower output 0.15 V higher leave the switches under 0.2 V of overdrive at ss_hot.
+     - serious
+     - 4 um switches with the follower output at 0.28 V at ss_hot; two switches per output stay on at every corner.
+     - ``mixer_load`` row at five corners.
+   * - R41
+     - The drawn core's wiring costs about 0.84 dB of gain at ss_cold and 0.44 dB of NF at ss_hot.
+     - moderate
+     - The wiring per node is read from the extraction while drawing and budgeted (D1).
+     - ``signoff extract``; ``ac`` on the extracted core.

@@ -394,6 +394,9 @@ proc meas::oppoint {path} {
         incr number
         set words [fields $line]
         set kind [lindex $words 0]
+        if {[string match -nocase error* $kind]} {
+            error "$path line $number: ngspice reported '[string trim $line]'"
+        }
         switch -- $kind {
             margin - cap - behind - node {}
             default continue

@@ -98,6 +98,10 @@ test oppoint-2.6 {script fails on a garbled log} -body {
     lindex [script [variant garbled [string map {{node out_cg 1.5e-13 0.002} {node out_cg nan 0.002}} [source_lines]]]] 0
 } -result 1
 
+test oppoint-2.7 {an ngspice error in the log fails the read} -body {
+    meas::oppoint [variant spiceerror "Error: no such device or model name n.xlna.xcore.xmpr3\n[source_lines]"]
+} -returnCodes error -match glob -result {*spiceerror.log line 1: ngspice reported 'Error: no such device*}
+
 # CLEAN UP
 file delete -force $scratch
 cleanupTests

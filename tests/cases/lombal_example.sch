@@ -53,6 +53,7 @@ value="
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .temp 27
 * The beta-multiplier reference also has a dead state; start from the running one.
 .nodeset v(xlna.xref.pg)=0.8 v(xlna.xref.nb)=0.4 v(xlna.xref.sx)=1.2

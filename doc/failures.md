@@ -171,3 +171,61 @@ with the fundamental where it meets the follower's square law. At tt the model g
 (`signoff sim signoff/lombal.toml model` before the fix) against -0.18 dBm from the transistor two-tone (`make twotone`). The core bench now reads the second
 harmonic's phase at out_cg and out_cs, and the cascade keeps only the part of the returned product in
 phase with the fundamental. The model gives -1.78 dBm; doc/model.md splits the remaining 1.6 dB.
+
+# Signal-path redesign
+
+The redesign changed the mixer switches, the followers, the bias, the replicas and the core's
+headroom relief, and redrew the core. On its schematic every row held at five corners before the
+drawing was updated. The figures below are from `signoff sim` runs of the revision named, in
+scratch copies of the tree; those copies are not kept. "With wiring" means the drawn core's
+extracted wiring capacitance added to the schematic node by node, which reproduced the extracted
+core's gain within 0.03 dB and its NF within 0.05 dB at ss_hot.
+
+## Gain, step and NF at ss_hot on the first redrawn core
+With the core redrawn for current density (links on the rsil heads' metal, via arrays, wide load
+wires), the extracted core gave gain_high 13.45 dB, a step of 9.35 dB and NF 4.75 dB at ss_hot, against
+14.45 dB, 10.49 dB and 4.29 dB on its schematic. The wide wires put 95 fF on out_cs, 148 fF on d_cs,
+127 fF on g_cs and 33 fF on out_cg. Taken node by node, out_cg and out_cs each cost 0.4 dB of gain,
+g_cs 0.14 dB of NF. What was done, in order:
+1. Trim capacitors of 0.8 pF and range switches of 48 and 180 um: the step came back to 10.9 dB at
+   ss_hot with wiring, gain 13.58 dB, NF 4.68 dB.
+2. Load current taken straight down from the R2a plate to the cascode, with out_cs tapped off it:
+   out_cs fell from 95 to 84 fF; gain 13.55 dB on the extracted core.
+3. Followers in isolated p-wells with the bulk on the source (the kit's nBuLay well, modelled with
+   its isolbox junctions), and their replicas the same way: 0.7 dB more gain at every corner
+   (14.38 dB at ss_hot with wiring), NF down 0.04 dB.
+4. Follower current 1.2 times (sinks of 24 fingers, follower gate replica at six units): gain
+   14.67 dB, NF 4.57 dB, power 24.0 mW at tt.
+5. Sinks at L 0.7 um, followers 140 um at the same current, trim switches of 12 um: NF 4.48 dB
+   with wiring.
+6. After the wiring resistance was cut (below), NF was 4.57 dB on the extracted core
+   (`signoff run` of that tree). RB of 280 ohm in place of 245 ohm, and the CS contacts back over
+   half of each finger: NF 4.45 dB and S11 -8.49 dB at ss_hot, but balance_amplitude missed at
+   ff_hot (1.84 dB, sample 4), because rf_in rose 35 mV and the CG ran short of Vds there.
+7. R1 of 17 units to give the CG its Vds back, with RB at 270 ohm and followers of 160 um: every row
+   met on the extracted core (the figures in the README), with little to spare on nf_high and
+   balance_amplitude.
+Not kept: R1 of 19 units (amplitude balance 2.38 dB at ff_hot), R2 strings of 6 and 8 units
+(1.93 dB), RB of 262 ohm with R1 of 17 units (NF 4.52 dB), a shorter R1 or R2 string (the
+layout script has no room for it without a redraw), sinks at L 1 um (4 mV under Vdsat at ss_hot),
+a third PMOS source (NF up 0.04 dB at ss_hot), followers of 70 um (gain down 0.4 dB), a 240 um
+cascode (NF up 0.07 dB), seven CG mirror units with RB of 280 ohm (NF 4.42 dB, but the step fell to
+9.2 dB at ff_hot, where the CG then runs out of Vds).
+
+## Wiring resistance of the drawn core
+The capacitance-only extraction that CI simulates cannot see wire and via resistance. `make rc`
+extracts both and runs the ac bench at the five corners. Each attempt below compares it with the
+same tree's capacitance-only run, as gain_high and gain_step_min gaps in dB.
+1. Core redrawn with links on the rsil heads' metal, via arrays and current-density widths:
+   0.90 / 1.08 at tt, 0.83 / 0.90 at ss_hot, 1.13 / 1.07 at ff_hot.
+2. vss doubled on Metal5 over the array with via arrays and a wide TopMetal1 pin plate, wider
+   range-switch risers, the low-range paths on wide metal with triple cuts, vb_cg to its
+   decoupling on 2 um Metal4: 0.47 / 0.71 at tt, 0.51 / 0.68 at ss_hot, 0.75 / 0.73 at ff_hot.
+   Zeroing one net's wiring at a time showed what is left: vss about 0.4 dB and rf_in 0.2 dB of
+   gain (about 0.5 ohm from the CS sources to the pin, much of it in the units' own straps), out_cs,
+   mid_cs and out_cg 0.2 to 0.4 dB of step each.
+3. out_cs read on the XMPR route above the row, so the spine to the cascode is out of the low-range
+   load: 0.52 / 0.58 at tt, 0.55 / 0.58 at ss_hot. The step gained 0.1 dB and the gain lost 0.05 dB,
+   and the pin moved to the top edge, so it was not kept.
+The 0.3 dB target is not met. The figures of the final core are in doc/crossings.md, and the item
+stands in signoff/pending.
