@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=lo_ip}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=bb_ip}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {switch 4 um: held on, Ron about 350 ohm at tt and 555 ohm at ss_hot. Under a 25% LO each 2 pF baseband capacitor is reached half the period,
-so its pole is 1/(2 pi 2 (Ron + 25 ohm of follower) 2 pF), 69 MHz at ss_hot, over three times a 20 MHz baseband channel; a wider switch only loads the follower more} 40 -50 0 0 0.2 0.2 {}
+T {switch 4 um: held on, Ron about 450 ohm at tt and 760 ohm at ss_hot. Under a 25% LO each 2 pF baseband capacitor is reached half the period,
+so its pole is 1/(2 pi 2 (Ron + 28 ohm of follower) 2 pF), 51 MHz at ss_hot, over twice a 20 MHz baseband channel; a wider switch only loads the follower more} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MIP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=lo_ip}

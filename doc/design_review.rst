@@ -157,6 +157,10 @@ specification, to one reviewer who had no part in it.
 - Followers at five mirror units, sinks at L 0.5 um, follower output DC about 0.32 V at tt.
 - Beta-multiplier pair at L 0.13 um and the core's density, CG at six mirror units, RB 245 ohm,
   R1 of 18 units, R2 strings of 6 and 7 units.
+
+The plan above is the one the reviewer read. After the review and the redrawing, the followers moved
+into isolated p-wells at 1.2 times the current and 160 um, the sinks to L 0.7 um, RB to 270 ohm and R1
+to 17 units (doc/failures.md gives each step).
 - Two PMOS sources beside R2 on out_cs, fed from a replica diode line through a 10 kohm filter, and
   a 360 um cascode. No source on out_cg, where its noise costs six to nine times more (R36).
 - CS replica and cascode replica from four unit instances each.
@@ -187,7 +191,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R24
      - Each link between rsil units passed one Via2 cut at each end, about 18 ohm on a 27.5 ohm unit. With resistance extracted, gain_high fell from 13.42 to 10.13 dB and the step from 11.36 to 6.74 dB at tt.
      - fatal
-     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners.
+     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. The wiring still costs 0.18 to 0.80 dB of gain and 0.50 to 0.99 dB of step against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list.
      - ``make rc`` against the CI run (doc/crossings.md).
    * - R25
      - One 5 um replica device set vb_cs for all 16 CS units and gave about 85% of the amplitude-balance variance.
@@ -217,12 +221,12 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R30
      - At ff_hot the CS cascode was 35 mV under Vdsat and the CG 3 mV over it; no check held the 50 mV target.
      - serious
-     - PMOS sources beside R2 and a 360 um cascode. ``make oppoint`` lists every device under 50 mV and exits 1. Not met in full: the cascode keeps 19 mV at ff_hot, the sinks 37 mV at ss_cold and the CS units 49 mV at ss_hot (doc/failures.md).
+     - PMOS sources beside R2 and a 360 um cascode. ``make oppoint`` lists every device under 50 mV and exits 1. Not met in full: the cascode keeps 18 mV at ff_hot and the CS units 49 mV at ss_hot; every device holds 50 mV at tt, ss_cold and ff_cold.
      - ``make oppoint CORNER=...``
    * - R31
      - The CG branch fell 4.6 dB from 0.4 to 2.5 GHz; out_cg carried about 240 fF.
      - serious
-     - Mixer switches of 4 um, smaller range switch on mid_cg, trim switch behind a 0.8 pF plate. ``make oppoint`` prints each load node's capacitance by contributor; out_cg still carries about 210 fF on the schematic (D2).
+     - Mixer switches of 4 um, a 48 um range switch on mid_cg, a 12 um trim switch behind a 0.8 pF plate, followers without body effect. ``make oppoint`` prints each load node's capacitance by contributor; out_cg still carries 224 to 232 fF on the schematic (D2), and gain_high is met at every corner on the extracted core, 14.49 dB worst (ss_hot).
      - ``ac`` gain_high; ``make oppoint``.
    * - R32
      - The datasheet claims more for the model than it covers and leaves out operating conditions.
@@ -237,12 +241,12 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R34
      - out_cg may carry about 85 fF for a 1 dB fall at 2.5 GHz, or 125 fF for 2 dB.
      - serious
-     - Not met: 210 fF on the schematic and about 245 fF with the drawn wiring at ss_hot (D2).
+     - Not met: 224 fF on the schematic at ss_hot, and 33 fF of drawn wiring more (D2).
      - ``make oppoint``; ``ac`` gain_high.
    * - R35
      - out_cg and out_cs must share one time constant within about 15%.
      - serious
-     - Not met: the ratio is 1.9 to 2.4 over the corners (``make oppoint``). The balance_phase row holds, 8.3 degrees worst in the scratch run with wiring added (D2).
+     - Not met: the ratio is 1.95 to 2.42 over the corners (``make oppoint``). The balance_phase row holds, 9.4 degrees worst on the extracted core (D2).
      - ``balance`` rows; ``make oppoint``.
    * - R36
      - A PMOS source on out_cg adds 2 gamma dV/Vov times the R1 noise.
@@ -252,17 +256,17 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R37
      - The reviewer took Gin_cg from the ro-limited gain and found 59% of the CG noise cancelled.
      - partly wrong
-     - The CG gives 4.7% of the differential output noise at ss_hot, 2.5 GHz, in a scratch noise-share run with wiring added.
+     - The CG gives 4.3% of the differential output noise at 1 GHz at tt and 8.3% at ss_hot (``make oppoint``).
      - ``make oppoint`` CG share.
    * - R38
      - The 60 um PMOS in series with a 55 ohm segment did not track rsil, so the step spread 10.3 to 13.7 dB and reached 14.4 dB at a crossing.
      - serious
-     - Switches of 48 and 180 um with 0.8 pF trims hold the step at 10.6 to 12.0 dB over the corners in the scratch run with wiring added. The shunt form was not taken (see the plan above).
+     - Switches of 48 and 180 um with 0.8 pF trims hold the step at 10.48 to 12.02 dB over the corners on the extracted core. The step misses at two crossings (9.39 dB at ss_lowrc_cold), where the switch is slowest beside the lowest loads, and stands on the pending list. The shunt form was not taken (see the plan above).
      - step rows at five corners; ``make crossings``.
    * - R39
      - Even with every lever of the plan, NF stays about 0.2 dB over 4.5 dB at ss_hot once the drawn core's penalty is added.
      - serious
-     - Not closed: see D1 and the pending list.
+     - Closed on the extracted core: 4.494 dB at ss_hot, with 0.006 dB to spare (D1).
      - ``nf_high`` at ss_hot on the extracted core.
    * - R40
      - 8 um switches with a follower output 0.15 V higher leave the switches under 0.2 V of overdrive at ss_hot.
@@ -274,3 +278,62 @@ wiring capacitance added node by node where they say so; they are not kept.
      - moderate
      - The wiring per node is read from the extraction while drawing and budgeted (D1).
      - ``signoff extract``; ``ac`` on the extracted core.
+
+The reviewer's findings on the changed plan follow. The failing cases are the reviewer's hand
+estimates; the fixes give the figures of ``signoff run signoff/lombal.toml`` on this revision unless
+they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the drawing's wiring added, the plan's own figures miss gain_high (13.58 dB) and nf_high (4.68 dB) at ss_hot: the schematic leaves 0.57 dB of gain and 0.23 dB of NF margin, and the wiring costs about 1 dB and 0.4 dB.
+     - fatal
+     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.49 dB and nf_high 4.494 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
+     - ``ac`` and ``noise`` at ss_hot on the extracted core; ``signoff extract``.
+   * - D2
+     - out_cg and out_cs differ in time constant by a factor of two (128 and 63 ps at ss_hot), so the branches part by about 17 degrees at 1 GHz and the CG noise cancels less at 2.5 GHz.
+     - serious
+     - Not fixed. The ratio is 1.95 to 2.42; equalising it would slow the CS branch or take more off out_cg than the follower and range switch allow. The phase error is 9.4 degrees at worst over 20 samples and five corners, within the row.
+     - ``balance_phase``; ``make oppoint`` time constants.
+   * - D3
+     - gm_cs R2 and Gin_cg R1 differ at low frequency, and the branches balance at 1 GHz only through the slower out_cg pole; at fast corners the imbalance reaches 2 dB before mismatch.
+     - serious
+     - Nominal imbalance at 1 GHz on the schematic runs from -1.14 dB at ff_hot to +0.12 dB at ss_cold (``make oppoint``); at ff_hot it comes from the CG's Vds, so R1 went to 17 units. The worst of 20 samples is 1.47 dB at ff_hot, within the row by 0.03 dB.
+     - ``balance_amplitude`` at five corners.
+   * - D4
+     - R1a/R1 and R2a/R2 are not in the same ratio, and the two switches not in the load ratio, so the low range is about 3 dB less balanced than the high range.
+     - serious
+     - Not fixed. No row judges the low range's balance; its differential gain holds the step. The low range was not measured for balance.
+     - none; listed here.
+   * - D5
+     - About half of the low-range load is PMOS channel, which does not track rsil, so the step moves with every ohm of wiring and every corner.
+     - serious
+     - Partly. Trims of 0.8 pF flatten the step over frequency and it holds 10.48 to 12.02 dB at the corners, but it misses at the two slow-device, low-resistor crossings and loses 0.5 to 1 dB to wiring resistance (pending list).
+     - step rows; ``make crossings``; ``make rc``.
+   * - D6
+     - The PMOS sources on out_cs sit in triode, with Vsd about 0.3 V against a Vdsat near 0.4 V.
+     - wrong
+     - ``make oppoint`` shows them 51 mV (ss_cold) to 196 mV (ff_cold) over Vdsat, with gm 0.95 to 1.6 mS a unit rather than the 3 mS assumed.
+     - ``make oppoint`` at five corners.
+   * - D7
+     - The CG has 0 to 50 mV over Vdsat at ff_hot and nothing in the plan helps it.
+     - moderate
+     - Measured 72 mV with RB of 245 ohm. A longer RB (280 ohm) raised rf_in by 35 mV and cost the balance row at ff_hot, which confirmed the case; RB is 270 ohm and R1 17 units, and the CG holds 50 mV at every corner.
+     - ``make oppoint CORNER=ff_hot``; ``balance_amplitude``.
+   * - D8
+     - The noise shares do not add up to the measured NF and so cannot set a budget.
+     - minor
+     - The shares were taken again from a scratch noise run at ss_hot, 2.5 GHz, with wiring added: source 38%, CS devices 14%, R1 8%, RB 7%, followers and sinks 17%, CG 5%, R2 4%, cascode 2%, PMOS sources 1.4%, mixer switches 1.4%. They set the order of the levers in D1.
+     - ``nf_high``.
+   * - D9
+     - The baseband pole of the stated need, 4 Ron x 2 pF, is the single-balanced one and leaves out the follower's output resistance.
+     - minor
+     - Restated: each baseband capacitor of the double-balanced mixer is reached half the period, so the pole is 1/(2 pi 2 (Ron + Rout) 2 pF), 51 MHz at ss_hot with Ron 760 ohm and Rout 28 ohm read from the ac operating point, over twice a 20 MHz channel. Beside the devices and in the datasheet.
+     - cells/lombal_mixer.sch; the datasheet pin notes.

@@ -4,8 +4,8 @@ lombal is a wideband noise-cancelling balun LNA for a direct-conversion receiver
 its 1.2 V MOS devices only. It takes a single-ended 50 ohm input from 0.4 to 2.5 GHz and drives the RF
 side of a passive double-balanced I/Q mixer differentially, with no transformer. A common-gate (CG) stage
 matches the input. A cascoded common-source (CS) stage on the same node has four times the CG
-transconductance and a quarter of its load, so the CG channel noise reaches both outputs in phase and
-cancels in the differential output. A static pin selects a high range and a range 10.3 to 13.7 dB
+transconductance and a fifth of its load, so the CG channel noise reaches both outputs in phase and
+cancels in the differential output. A static pin selects a high range and a range 10.5 to 12.0 dB
 lower, and the input match holds in both. The core with its range switch is drawn in Magic. A
 Verilog-A model of the high range serves system simulation.
 
@@ -16,13 +16,15 @@ The datasheet for receiver designers is [doc/datasheet.md](doc/datasheet.md), an
  RFIN --pad and bondwire-- rf_in --+-- CG x4 ------------- R1a + R1b --- out_cg --Cc-- follower -- out_p --+
                                    |   RB to vss                         [Ct, low range]                  I/Q mixer
                                    +--Cc2-- CS x16 + cascode -- R2a + R2b -- out_cs --Cc-- follower -- out_n --+ (8 switches,
-                                                                         [Ct, low range]                   4 x 2 pF)
- beta multiplier with start-up --> replicas --> vb_cg, vb_cs, vb_casc, vb_sf, vb_sink
+                                                  PMOS sources to vdd --+  [Ct, low range]                   4 x 2 pF)
+ beta multiplier with start-up --> unit replicas --> vb_cg, vb_cs, vb_casc, vb_sf, vb_sink, vb_rel
  hi_gain --> two inverters --> PMOS across R1b and R2b, NMOS grounding Ct
 ```
 
 out_p follows the input through the CG path and out_n is inverted through the CS path. Gain is
-v(out_p, out_n) over the voltage at the pin RFIN.
+v(out_p, out_n) over the voltage at the pin RFIN. The followers sit in isolated p-wells with their
+bulk on their source, so they have no body effect. Two PMOS sources beside R2 carry part of the CS
+current, which keeps the CS and its cascode out of triode without shortening R2.
 
 ## Results
 
@@ -32,59 +34,65 @@ its Magic extraction (wiring capacitance, parasitics = "c"), and the reference, 
 mixer from their schematics with estimated wire loads. signoff labels such rows "on the schematic",
 because not every block is extracted. The iip3_high, model_gain and iip2_high figures come from the
 model bench of the same run, which fits the Verilog-A model at each corner from block benches of that
-circuit and runs the model (doc/model.md). The limits are the specification's. Rows not met are on the
-pending list (signoff/pending), which CI prints, and each has three recorded attempts in
-doc/failures.md.
+circuit and runs the model (doc/model.md). The limits are the specification's.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| function_typical, gain at 1 GHz in transient | at least 14 dB | 15.04 dB | | met |
-| function, gain at 1 GHz in transient | at least 14 dB | 15.04 dB | 13.49 dB (ss_cold) | pending |
-| gain_high, lowest over 0.4 to 2.5 GHz | at least 14 dB | 13.43 dB | 12.00 dB (ss_cold) | pending |
-| gain_step_min | at least 10 dB | 11.37 dB | 10.33 dB (ss_hot) | met |
-| gain_step_max | at most 14 dB | 13.10 dB | 13.66 dB (ff_cold) | met |
-| s11_high | at most -8 dB | -10.02 dB | -8.98 dB (ff_hot) | met |
-| s11_low | at most -8 dB | -11.52 dB | -10.16 dB (ff_cold) | met |
-| nf_high, worst over the band | at most 4.5 dB | 4.41 dB | 5.13 dB (ss_hot) | pending |
-| balance_amplitude, worst of 20 mismatch samples | at most 1.5 dB | 1.38 dB | 1.97 dB (ff_hot) | pending |
-| balance_phase, worst of 20 mismatch samples | at most 10 deg | 4.6 deg | 6.6 deg (ss_cold) | met |
-| k_high, k_low | above 1 | 82, 1218 | 48 (ff_hot), 793 (ff_hot) | met |
-| delta_high, delta_low | below 1 | 0.61, 0.60 | 0.63, 0.64 (ff_cold) | met |
+| function_typical, gain at 1 GHz in transient | at least 14 dB | 17.03 dB | | met |
+| function, gain at 1 GHz in transient | at least 14 dB | 17.03 dB | 15.68 dB (ss_cold) | met |
+| gain_high, lowest over 0.4 to 2.5 GHz | at least 14 dB | 16.56 dB | 14.49 dB (ss_hot) | met |
+| gain_step_min | at least 10 dB | 11.08 dB | 10.48 dB (ss_cold) | met |
+| gain_step_max | at most 14 dB | 11.65 dB | 12.02 dB (ff_cold) | met |
+| s11_high | at most -8 dB | -9.20 dB | -8.61 dB (ss_hot) | met |
+| s11_low | at most -8 dB | -10.69 dB | -9.37 dB (ss_hot) | met |
+| nf_high, worst over the band | at most 4.5 dB | 3.54 dB | 4.494 dB (ss_hot) | met |
+| balance_amplitude, worst of 20 mismatch samples | at most 1.5 dB | 1.24 dB | 1.47 dB (ff_hot sample 4) | met |
+| balance_phase, worst of 20 mismatch samples | at most 10 deg | 8.1 deg | 9.4 deg (ss_cold sample 12) | met |
+| k_high, k_low | above 1 | 39, 600 | 29, 410 (ff_hot) | met |
+| delta_high, delta_low | below 1 | 0.79, 0.77 | 0.84, 0.82 (ss_hot) | met |
 | startup_10ns, startup_10us | 0.95 to 1.05 | 1.000, 1.000 | 1.000 | met |
-| startup_dead (own row), 150 ns after release from the dead state | 0.95 to 1.05 | 1.002 | 1.008 (ss_cold) | met |
-| power_high | at most 25 mW | 15.7 mW | | met |
+| startup_dead (own row), 150 ns after release from the dead state | 0.95 to 1.05 | 1.010 | 1.020 (ss_hot) | met |
+| power_high | at most 25 mW | 24.2 mW | | met |
 | mixer_load (own row), switches on an output | at least 2 | 2 | 2 | met |
-| iip3_high, model two-tone at 2.40 and 2.41 GHz | at least -12 dBm | -1.78 dBm | -4.18 dBm (ss_cold) | met, model |
-| model_gain, model less transistors at 1 GHz | at most 1 dB | 0.20 dB | 0.24 dB (ss_hot) | met, model |
-| nf_1ghz (stretch) | at most 3.2 dB | 3.69 dB | | missed, gates nothing |
-| iip2_high (stretch), 20 mismatch samples | at least 25 dBm | 14.5 dBm | 10.9 dBm (tt sample 16) | missed, model, gates nothing |
+| iip3_high, model two-tone at 2.40 and 2.41 GHz | at least -12 dBm | 5.57 dBm | -1.29 dBm (ff_hot) | met, model |
+| model_gain, model less transistors at 1 GHz | at most 1 dB | 0.16 dB | 0.24 dB (ss_hot) | met, model |
+| nf_1ghz (stretch) | at most 3.2 dB | 3.10 dB | | met |
+| iip2_high (stretch), 20 mismatch samples | at least 25 dBm | | 12.5 dBm (tt sample 6) | missed, model, gates nothing |
 
-The drawn core is judged on its own in `signoff run signoff/lombal_core.toml`, which ends in SIGNOFF
-PASS: zero DRC markers, an LVS match, 26,041 um2 and 644 fF of extracted wiring, and the locked step
-row on the extracted core at 10.33 dB (ss_hot). The three planted faults are caught: the start-up
-injector removed (startup_dead misses at tt, ss_cold, ss_hot and ff_cold; at ff_hot leakage alone starts
-the reference within the 150 ns), the follower sinks entered as 30 um in place of 300 um (the model's
-iip3_high misses at tt, ss_cold and ff_cold), and one CS drain strap left off in the layout (LVS).
+The margins on nf_high (0.006 dB at ss_hot) and balance_amplitude (0.03 dB at ff_hot) are small, and
+the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the LO drive are not free. Both
+configurations end in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
+signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 786 fF of extracted wiring,
+and the locked step row on the extracted core. The three planted faults are caught: the start-up
+injector removed (startup_dead misses at every corner), the follower gate feed wired to vb_sink in
+place of vb_sf (the model's iip3_high misses at ss_cold and ss_hot), and one CS drain strap left off in
+the layout (LVS).
 
-The core costs gain and noise once drawn. On the schematic the tt gain was 14.18 dB and the NF 4.17 dB
-(`signoff run` of the revision that resized the core, before the layout and with range switches of 45
-and 180 um). `make oppoint CORNER=...` prints
-every core, follower and sink device's Vds, Vdsat and Id on the schematic, with the CG share of the
-output noise; at tt the CG carries 4.5% of the differential output noise at 1 GHz and 36% of out_p's.
-The design target of 50 mV of Vds over Vdsat on every core, follower and sink device is not met
-everywhere: the CS units sit 25 to 48 mV over it, the sinks 25 mV at ss_cold, and at ff_hot the CG is at
-Vdsat and the cascode 35 mV under it (doc/failures.md).
+Items outside CI are on the pending list (signoff/pending), which CI prints: the crossings and the
+wiring resistance of the drawn core (doc/crossings.md). `make oppoint CORNER=...` prints every core,
+follower and sink device's margin over Vdsat on the schematic, the capacitance on out_cg and out_cs by
+contributor and the CG share of the output noise. At tt the CG carries 4.3% of the differential output
+noise at 1 GHz. The design target of 50 mV over Vdsat holds at tt, ss_cold and ff_cold; the CS units
+sit at 49 mV at ss_hot and the cascode at 18 mV at ff_hot (doc/failures.md).
 
 ## The drawn core
 
 layout/lombal_core.tcl draws lombal_core with the kit's device generators. The 4 CG and 16 CS units of
-25 um form one 4 x 5 common-centroid array with the CG pairs at its centre, a ring of shorted dummies
-and one shared substrate ring. The R1 and R2 rsil units are interleaved in one row with a dummy at each
-end. R1 leaves at one end and R2 at the other, so out_cg and out_cs run apart. Every unit size and count
-sits in a parameter block at the top of the script. `signoff extract signoff/lombal_core.toml
-lombal_core` gives 24 fF of wiring on out_cg (budget 35 fF), 53 fF on out_cs, 95 fF on g_cs and d_cs,
-and 45 fF on rf_in. Magic writes the rppd without its EXTBlock layer, so layout/extblock.py adds it to
-the GDS with KLayout.
+25 um form one 4 x 5 common-centroid array, with the CG units spread over it and a CS unit between each
+pair, a ring of shorted dummies and one shared substrate ring. The R1 and R2 rsil units sit in one row,
+linked on the Metal1 of their heads, with R1a and R2a side by side at the row centre. Every wire and
+via on a current path is sized for the largest corner current by the current-density rules of the
+kit's process specification, and every change of layer uses a via array; the currents and limits sit
+in the parameter block at the top of the script with the unit sizes. The load current of R2 comes
+straight down onto the cascode drains, and the vss return is doubled on Metal5 over the array. Every
+pin is on the block edge. `signoff extract signoff/lombal_core.toml lombal_core` gives 33 fF of
+wiring on out_cg, 89 fF on out_cs, 129 fF on g_cs, 153 fF on d_cs and 62 fF on rf_in. Magic writes the
+rppd without its EXTBlock layer, so layout/extblock.py adds it to the GDS with KLayout.
+
+`make rc` extracts the core with wire resistance as well and runs the ac bench at the five corners
+(aids/lombal_rc.toml, outside CI). Its figures sit beside the capacitance-only ones in
+doc/crossings.md. The wiring resistance still costs more than the 0.3 dB we allow, mostly in the vss
+return of the CS units and in the low-range current path, and stays on the pending list.
 
 ## Set-up
 
@@ -97,7 +105,7 @@ bash scripts/install.sh && make check      # sign-off of every configuration, th
 
 `make check` is the test command that CI runs. Other targets: `make netlist`, `make layout` (the core's
 GDS under build/layout), `make test` (the tcltest suite alone), `make sim BENCH=ac CORNER=ss_hot` (one
-bench at one corner), `make oppoint CORNER=ff_hot` (per-device operating point on the schematic),
+bench at one corner), `make oppoint CORNER=ff_hot` (per-device operating point and load-node capacitance on the schematic, failing on a device under 50 mV over Vdsat), `make rc` (the core with wire resistance, outside CI),
 `make crossings` (the crossings outside CI, doc/crossings.md), `make gmid` (the kit's gm/Id tables
 under build/gmid, a design aid), `make model` (the Verilog-A model compiled by OpenVAF into build/model),
 `make twotone` (the transistor two-tone at tt outside CI, doc/model.md), `make plots` (the datasheet's
@@ -110,14 +118,18 @@ receiver schematic, netlisted and simulated).
 | pin | kind | use |
 |---|---|---|
 | vdd, vss | supply | 1.2 V, from 1.08 to 1.32 V |
-| rf_in | RF input | from the pad; its DC is about 0.19 V at tt (the bias line of the ac bench), set by RB, so the board source must be AC-coupled |
+| rf_in | RF input | from the pad; its DC is about 0.27 V at tt (0.18 to 0.30 V over the corners, the bias line of the ac bench), set by RB, so the board source must be AC-coupled |
 | hi_gain | static CMOS | 1 selects the high range, 0 the low range |
 | lo_ip, lo_in, lo_qp, lo_qn | mixer gates | the benches hold lo_ip and lo_qp at vdd and the others at 0 |
 | out_p, out_n | RF output | the mixer's RF terminals, where gain is taken |
 | bb_ip, bb_in, bb_qp, bb_qn | baseband | the mixer's 2 pF capacitor nodes |
 
-The followers are sized for an I and a Q switch conducting together on each output, which is what a
-50% quadrature LO presents. A non-overlapping 25% LO loads each output with one switch at a time and
+The mixer switches are 4 um. Held on, each has about 450 ohm at tt and 760 ohm at ss_hot (the ac
+operating point of the run above). Under a 25% LO each 2 pF baseband capacitor is reached half the
+period, so its pole, 1/(2 pi 2 (Ron + Rout) 2 pF) with the follower's 28 ohm, is 51 MHz at ss_hot,
+over twice a 20 MHz baseband channel. A wider switch would only load the followers more. The followers
+are sized for an I and a Q switch conducting together on each output, which is what a 50% quadrature
+LO presents. A non-overlapping 25% LO loads each output with one switch at a time and
 gives about 1.4 dB more gain at 2.5 GHz. That figure is from one `signoff sim` of the ac bench at tt on
 the first landing's schematic, with lo_qp held at 0 in a local copy of the bench LO that was not kept.
 

@@ -33,42 +33,52 @@ figures are left in build/signoff/lombal_crossings.sim.ac+sparam+noise+startup/s
 | crossing | gain_high_min_db | step_min_db | step_max_db | s11_high_max_db | s11_low_max_db | nf_high_max_db | bias_ratio_10ns | bias_ratio_10us | bias_ratio_dead |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | at least 14 | at least 10 | at most 14 | at most -8 | at most -8 | at most 4.5 | 0.95 to 1.05 | 0.95 to 1.05 | 0.95 to 1.05 |
-| ss_lowrc_cold | 12.86 | 10.56 | 11.61 | -10.29 | -11.08 | 4.34 | 1.000 | 1.000 | 1.004 |
-| ff_highrc_cold | 13.01 | 12.59 | 14.42 | -9.97 | -11.15 | 3.79 | 1.000 | 1.000 | 1.002 |
-| tt_highrc_hot | 12.80 | 10.62 | 12.69 | -9.68 | -11.13 | 5.05 | 1.000 | 1.000 | 1.002 |
-| ff_highrc_hot | 13.07 | 11.02 | 13.07 | -9.46 | -11.16 | 4.91 | 1.000 | 1.000 | 1.001 |
-| ss_lowrc_hot | 13.93 | 10.09 | 11.48 | -9.95 | -11.68 | 4.95 | 1.000 | 1.000 | 1.003 |
+| ss_lowrc_cold | 15.52 | 9.39 | 10.22 | -9.90 | -11.03 | 3.44 | 1.000 | 1.000 | 1.013 |
+| ff_highrc_cold | 17.61 | 12.19 | 12.70 | -9.15 | -10.68 | 2.82 | 1.000 | 1.000 | 1.006 |
+| tt_highrc_hot | 15.20 | 10.99 | 11.68 | -8.60 | -9.60 | 4.25 | 1.000 | 1.000 | 1.016 |
+| ff_highrc_hot | 15.84 | 11.44 | 12.10 | -8.55 | -9.78 | 4.05 | 1.000 | 1.000 | 1.010 |
+| ss_lowrc_hot | 15.30 | 9.83 | 10.48 | -9.25 | -10.56 | 4.32 | 1.000 | 1.000 | 1.017 |
 
 Gains, steps, S11 and NF are in dB. The limits are the specification's.
 
-| crossing | rows missed |
-|---|---|
-| ss_lowrc_cold | gain_high |
-| ff_highrc_cold | gain_high, gain_step_max |
-| tt_highrc_hot | gain_high, nf_high |
-| ff_highrc_hot | gain_high, nf_high |
-| ss_lowrc_hot | gain_high, nf_high |
-
-- gain_high misses at every crossing, as it does at ss_cold, ss_hot and tt among the locked corners.
-- nf_high misses at every crossing at 85 C, as it does at ss_hot and ff_hot.
-- gain_step_max misses at ff_highrc_cold only, by 0.42 dB. That crossing puts the lowest switch
-  resistance (fast devices, -40 C, 1.32 V) beside the highest load resistors, so the low range falls
-  furthest. Over the locked corners and the crossings together the step spans 10.09 to 14.42 dB, wider
-  than the 4 dB that the specification allows, so no switch size holds both ends. The spread comes from
-  the high-range CG gain, which follows the CG's ro and Vds margin, and it is listed on the pending list
-  as a crossing miss.
-- s11_high and s11_low are met at every crossing, with 1.46 dB of margin at worst (ff_highrc_hot).
-- k_high, k_low, delta_high, delta_low and mixer_load are met at every crossing (K at least 56,
-  |Delta| at most 0.62).
+- gain_step_min misses at the two crossings with slow devices and low resistors: 9.39 dB at
+  ss_lowrc_cold and 9.83 dB at ss_lowrc_hot, both at 0.4 GHz. There the PMOS range switch has its
+  highest resistance beside the lowest R1a and R2a, so the low range falls least. A wider switch would
+  close it but adds capacitance on mid_cg and mid_cs, and nf_high at ss_hot has no margin left for it.
+  The misses stand on the pending list.
+- Every other row is met at every crossing: gain_high with 1.20 dB of margin at worst (tt_highrc_hot),
+  nf_high 4.32 dB at worst (ss_lowrc_hot), s11_high -8.55 dB at worst (ff_highrc_hot), K at least 29 and
+  |Delta| at most 0.83 in both ranges, and mixer_load.
 - The reference starts at every crossing, from both supply ramps and from the dead state.
+
+## Wiring resistance of the drawn core
+
+`make rc` extracts the core with resistance and capacitance (aids/lombal_rc.toml, parasitics = "rc")
+and runs the ac bench at the five locked corners, outside CI. The capacitance-only figures beside it
+are those of the CI run of the same revision, `signoff run signoff/lombal.toml`.
+
+| corner | gain_high_min_db, C | gain_high_min_db, R and C | difference | step_min_db, C | step_min_db, R and C | difference |
+|---|---|---|---|---|---|---|
+| tt | 16.56 | 16.03 | -0.53 | 11.08 | 10.37 | -0.71 |
+| ss_cold | 15.14 | 14.96 | -0.18 | 10.48 | 9.98 | -0.50 |
+| ss_hot | 14.49 | 13.94 | -0.56 | 10.60 | 9.91 | -0.68 |
+| ff_cold | 17.84 | 17.61 | -0.23 | 11.33 | 10.35 | -0.99 |
+| ff_hot | 16.50 | 15.70 | -0.80 | 10.58 | 9.84 | -0.74 |
+
+The resistance run stays within 0.3 dB of the capacitance-only run for the gain only at ss_cold and
+ff_cold, and for the step at no corner. With resistance, gain_high misses at ss_hot (13.94 dB) and the
+step at ss_cold, ss_hot and ff_hot. Setting one net's wire resistors to zero at a time in the tt run
+showed where the loss sits: the vss return of the CS units (about 0.5 ohm from their sources to the
+pin, much of it in the units' own straps) and rf_in for the gain, and the low-range current path
+through out_cs, mid_cs, out_cg and mid_cg for the step. doc/failures.md records the attempts. The
+capacitance-only extraction in CI cannot see this, so the item stands on the pending list.
 
 ## The run behind the figures
 
-The figures come from one run of `make crossings` on the revision that widened the range switches to
-60 and 210 um. It simulated the core from its Magic extraction and the other blocks from their
-schematics with estimated wire loads. The stretch row nf_1ghz was also printed (3.19 to 4.16 dB) and
-gates nothing.
+The crossing figures come from one run of `make crossings` and the resistance figures from one run of
+`make rc`, both on this revision, with the core from its Magic extraction and the other blocks from
+their schematics with estimated wire loads. The stretch row nf_1ghz was also printed at the crossings
+(2.49 to 3.77 dB) and gates nothing.
 
-An earlier run, on the schematic core before the corner work, missed gain_step_min at four crossings
-(7.79 dB at worst, ss_lowrc_hot) and s11_high came within 0.06 dB of its limit at ff_highrc_hot. The
-resized circuit holds both.
+The previous core, before the signal-path redesign, missed gain_high at every crossing, nf_high at the
+three hot ones and gain_step_max at ff_highrc_cold (14.42 dB).

@@ -60,32 +60,35 @@ idle machine.
 
 ## Results
 
-From `signoff sim signoff/lombal.toml model -j 6`, core extracted, the other blocks schematic, on the
-tree of the commit that added the model bench (3 min 1 s while a faults run shared the machine). These
-are model figures.
+From `signoff run signoff/lombal.toml` on the revision of the signal-path redesign, core extracted,
+the other blocks schematic. These are model figures.
 
-| corner | iip3_high | iip2_high (stretch) | model gain at 1 GHz | transistor gain at 1 GHz | gain_error |
+| corner | iip3_high | model gain at 1 GHz | transistor gain at 1 GHz | gain_error | response fit, p and n |
 |---|---|---|---|---|---|
-| tt | -1.78 dBm | 14.5 dBm | 15.25 dB | 15.05 dB | 0.20 dB |
-| ss_cold | -4.18 dBm | 23.8 dBm | 13.70 dB | 13.50 dB | 0.21 dB |
-| ss_hot | -1.70 dBm | 9.3 dBm | 15.07 dB | 14.83 dB | 0.24 dB |
-| ff_cold | -0.95 dBm | 23.6 dBm | 15.89 dB | 15.71 dB | 0.18 dB |
-| ff_hot | -3.87 dBm | 27.0 dBm | 15.03 dB | 14.89 dB | 0.14 dB |
-| tt, 20 mismatch samples | -2.81 to -0.98 dBm | 10.9 to 22.6 dBm | | | 0.15 to 0.22 dB |
+| tt | 5.57 dBm | 17.20 dB | 17.04 dB | 0.16 dB | 3/4, 3/4 |
+| ss_cold | 1.33 dBm | 15.87 dB | 15.69 dB | 0.19 dB | 3/4, 3/3 |
+| ss_hot | -0.37 dBm | 16.21 dB | 15.97 dB | 0.24 dB | 3/3, 3/4 |
+| ff_cold | 9.63 dBm | 17.95 dB | 17.84 dB | 0.11 dB | 3/4, 3/4 |
+| ff_hot | -1.29 dBm | 16.92 dB | 16.76 dB | 0.16 dB | 3/4, 3/4 |
 
-iip3_high (at least -12 dBm) and model_gain (at most 1 dB) hold at every corner. The stretch row iip2_high
-(at least 25 dBm over the mismatch run) is missed: the nominal second-order terms of the two branches
-differ (k2 -2.24 and -1.98 1/V at tt), so the differential output keeps an IM2 product without any
-mismatch, and the samples spread it to 10.9 dBm.
+iip3_high (at least -12 dBm) and model_gain (at most 1 dB) hold at every corner. The stretch row
+iip2_high (at least 25 dBm over the mismatch run) is missed, 12.5 to 15.3 dBm over the 20 samples at
+tt: the nominal second-order terms of the two branches differ (k2 -1.61 and -1.37 1/V at tt), so the
+differential output keeps an IM2 product without any mismatch.
 
-The model gain lies 0.14 to 0.24 dB above the transistors at every corner. The block benches leave out
-the top-level wire loads of cells/lombal_wires.spice (rf_in, out_cg, out_cs, out_p and out_n), which the
-whole-circuit AC carries. No run has separated that share.
+On this circuit a cubic over a quartic put a pole right of the axis on one branch at ss_cold and
+ss_hot, and at ff_hot the quadratic-over-cubic input admittance turned slightly active near 84 GHz in
+some mismatch samples. The bench then tries the lower orders as well and keeps the stable, passive fit
+with the least residual; the last column gives the orders taken. The model gain still lies 0.11 to
+0.24 dB above the transistors, as before: the block benches leave out the top-level wire loads of
+cells/lombal_wires.spice, which the whole-circuit AC carries.
 
 ## Check against the transistors
 
 `make twotone` runs benches/twotone.sp, the whole circuit at tt with the extracted core, two tones at
-2.40 and 2.41 GHz and -30 dBm each, over the same 100 ns window (5 min 16 s).
+2.40 and 2.41 GHz and -30 dBm each, over the same 100 ns window (5 min 16 s). It was not rerun after
+the signal-path redesign; the figures below are those of the previous circuit, with the model of that
+circuit.
 
 | figure at tt | transistors | model |
 |---|---|---|
@@ -106,10 +109,12 @@ the bench at tt:
 
 ## Fault
 
-tests/faults/follower_sink.patch enters the follower sinks as 30 um in place of 300 um. The model, fitted
-from the follower bench of that circuit, then gives an IIP3 of -13.3 dBm at tt, -14.0 dBm at ss_cold and
--12.9 dBm at ff_cold, so iip3_high misses and the fault is caught. model_gain still holds under it
-(0.26 dB at worst), since the model follows whatever circuit its benches see.
+tests/faults/follower_gate_feed.patch wires the followers' gate-feed resistors to vb_sink in place of
+vb_sf, so the follower gates sit about 0.4 V low and the sinks leave saturation. The model fitted from
+the follower bench of that circuit then gives an IIP3 under -12 dBm at ss_cold and ss_hot (-13.4 and
+-12.2 dBm on the schematic when the patch was written), and the fault run of `signoff run` catches
+it. The earlier fault, sinks entered as 30 um, gave -5.0 dBm at worst once the sinks were at L 0.5 um
+(a scratch run during the redesign), so it was replaced.
 
 ## Use
 
