@@ -304,10 +304,10 @@ proc complex_at {freqs values frequency} {
         [meas::at $freqs [lmap value $values {lindex $value 1}] $frequency]
 }
 
-# Rational fit at the first order of the list that gives a stable fit passing the check. A cubic
-# over a quartic can put a pole right of the axis on a response that hardly rolls off, or an
-# admittance can turn active far out of band; the lower orders are then tried as well and the
-# fit with the least residual is taken. model_gain shows what that costs.
+# Rational fit at the first order of the list when that fit is stable and passes the check. A
+# cubic over a quartic can put a pole right of the axis on a response that hardly rolls off, or an
+# admittance can turn active far out of band; the other orders are then tried and the good fit
+# with the least residual is taken. model_gain shows what that costs.
 proc best_fit {freqs values orders {check {}}} {
     set best {}
     set message "no order tried"
@@ -324,7 +324,7 @@ proc best_fit {freqs values orders {check {}}} {
         if {$best eq {} || [dict get $result residual] < [dict get $best residual]} {
             set best $result
         }
-        if {$best ne {} && $zeros == [lindex $orders 0] && $poles == [lindex $orders 1]} {
+        if {$zeros == [lindex $orders 0] && $poles == [lindex $orders 1]} {
             break
         }
     }
