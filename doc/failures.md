@@ -227,5 +227,22 @@ same tree's capacitance-only run, as gain_high and gain_step_min gaps in dB.
 3. out_cs read on the XMPR route above the row, so the spine to the cascode is out of the low-range
    load: 0.52 / 0.58 at tt, 0.55 / 0.58 at ss_hot. The step gained 0.1 dB and the gain lost 0.05 dB,
    and the pin moved to the top edge, so it was not kept.
-The 0.3 dB target is not met. The figures of the final core are in doc/crossings.md, and the item
-stands in signoff/pending.
+4. On the signed-off core, each net's extracted wire resistors were solved for the resistance
+   between its device terminals (`make rc` at tt, a scratch script that is not kept). The CS
+   sources see 0.52 ohm to the vss pin, 0.17 ohm of it in the contacts and single Via1 cut of
+   the 80 source stripes (13.3 ohm each). The CG sources see 4.4 ohm to the rf_in pin, because
+   the input climbs over the array to its bus and comes down the array's right side. The R1a
+   head sees 7.2 ohm to the MSW1 drains (about 13 ohm a drain stripe), and the MSW1 sources 3.3
+   ohm to the vdd pin. Magic's rsil heads come to 5.1 ohm a link against the model's 4.5 ohm, so
+   the heads are not the cause. Contacts over the whole finger on both range switches, which
+   puts two or three Via1 cuts on each stripe: the step gap fell to 0.59 dB at tt, 0.62 dB at
+   ff_hot and 0.83 dB at ff_cold with the gain gap unchanged, but the drain capacitance on mid_cg
+   and mid_cs cost 0.08 dB of gain and lifted nf_high at ss_hot to 4.510 dB on the
+   capacitance-only run (`signoff sim signoff/lombal.toml noise --corner ss_hot` on that tree),
+   so it was not kept.
+The 0.3 dB target is not met. What is left is spread over the vss return, the input route and
+the low-range paths, and closing it needs another floorplan (range switches against the resistor
+row, the vss pin under the array, rf_in straight into the CG columns). nf_high at ss_hot has
+0.006 dB of margin on the capacitance-only run, so the capacitance that such a redraw adds has to
+be paid for in the circuit first. The figures of the final core are in doc/crossings.md, and the
+item stands in signoff/pending.
