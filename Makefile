@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist layout model typical sim signoff test check crossings twotone gmid oppoint clean
+.PHONY: all netlist layout model typical sim signoff test check crossings twotone gmid oppoint clean datasheet datasheet-check
 
 all: netlist
 
@@ -97,19 +97,28 @@ clean:
 	rm -rf build
 
 # PLOTS
-# signoff sim exits 1 whenever a row misses, as the pending rows do, so that status is let through
-# and scripts/plots.tcl refuses a run that left no figure in values.csv.
+# Drawn from the ac, noise and sparam runs that `make signoff` leaves in build/signoff/lombal. Neither
+# this nor the datasheet target starts a run, so the plots and the performance table show the same one.
 .PHONY: plots
-PLOT_RUN := build/signoff/lombal.plots
+SIGNOFF_RUN := build/signoff/lombal
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-plots: netlist layout doc/plots/layout.png
-	signoff sim signoff/lombal.toml ac noise sparam --samples 0 -j 4 --out $(PLOT_RUN) || test $$? -eq 1
-	tclsh scripts/plots.tcl $(PLOT_RUN) build/plots doc/plots
+plots: doc/plots/layout.png
+	tclsh scripts/plots.tcl $(SIGNOFF_RUN) build/plots doc/plots
 
 doc/plots/layout.png: build/layout/lombal_core.gds layout/picture.py
 	@mkdir -p $(dir $@)
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
+
+# DATASHEET
+# The performance table of doc/datasheet.md, between its two marker lines, from the same run.
+DATASHEET_SPECS := signoff/lombal.limits.toml signoff/lombal.toml
+
+datasheet: plots
+	tclsh scripts/datasheet.tcl $(SIGNOFF_RUN) doc/datasheet.md $(DATASHEET_SPECS)
+
+datasheet-check:
+	tclsh scripts/datasheet.tcl --check $(SIGNOFF_RUN) doc/datasheet.md $(DATASHEET_SPECS)
 
 # IP NETLIST
 .PHONY: ip

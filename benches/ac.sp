@@ -14,8 +14,11 @@ if v(xlna.xref.nr) < 0.03
   echo "error: the bias reference is off at the operating point"
   quit 1
 end
-echo "bias nodes, high range: vb_cg vb_cs vb_casc vb_sf vb_sink rf_in out_cg out_cs out_p"
-echo "bias $&v(xlna.vb_cg) $&v(xlna.vb_cs) $&v(xlna.vb_casc) $&v(xlna.vb_sf) $&v(xlna.vb_sink) $&v(rf_in) $&v(xlna.out_cg) $&v(xlna.out_cs) $&v(out_p)"
+* Operating point in the high range, one "dc NODE VOLTS" line a node, which the datasheet reads
+foreach node xlna.vb_cg xlna.vb_cs xlna.vb_casc xlna.vb_sf xlna.vb_sink rf_in xlna.out_cg xlna.out_cs out_p out_n
+  let level = v({$node})
+  echo "dc $node $&level"
+end
 
 * Mixer switches conducting on each output, counted from the operating point.
 let switches_on_p = 0

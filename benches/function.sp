@@ -13,11 +13,14 @@ xsource src rfin 0 lombal_source cblock=50p
 .options method=gear
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 if v(xlna.xref.nr) < 0.03
   echo "error: the bias reference is off at the operating point"
   quit 1
 end
+set supply = $&v(vdd)
 run
 linearize v(out_p) v(out_n) v(rfin)
 let output = v(out_p) - v(out_n)
@@ -42,5 +45,15 @@ meas tran low_in_i integ input_i from=240n to=250n
 meas tran low_in_q integ input_q from=240n to=250n
 let gain_low = 20 * log10(sqrt(low_out_i^2 + low_out_q^2) / sqrt(low_in_i^2 + low_in_q^2))
 echo "gain_low_db = $&gain_low"
+
+* RANGE SETTLING
+* Tone off, the range pin falls at 30 ns and rises at 1.53 us; meas/post_function.tcl times the
+* outputs' return to their operating point after each edge. The follower gates step with the
+* load nodes and recover through Rg and the vb_sf node, which is slower than the 200 ns above.
+alter @vsrc[sin] = [ 0 0 1e9 ]
+alter @vhi[pwl] = [ 0 $supply 30n $supply 30.1n 0 1.53u 0 1.5301u $supply ]
+tran 0.2n 3u 0 1n
+linearize v(hi_gain) v(out_p) v(out_n)
+wrdata settle.txt v(hi_gain) v(out_p) v(out_n)
 .endc
 .end

@@ -93,6 +93,33 @@ proc levels {text} {
     return $values
 }
 
+# WIRE LOADS
+# The top-level estimates that the whole circuit carries, on the bench's ground. A deck leaves out
+# the nets it does not have.
+proc wires {absent} {
+    set path [file join $::root cells lombal_wires.spice]
+    if {[catch {open $path r} channel]} {
+        fail "$path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} continue
+        if {[llength $line] != 4 || ![string match -nocase c* [lindex $line 0]] || [lindex $line 2] ne "vss"} {
+            fail "$path: '$line' is not a capacitor to vss"
+        }
+        lassign $line name node - value
+        if {$node in $absent} continue
+        lappend lines "$name $node 0 $value"
+    }
+    if {![llength $lines]} {
+        fail "$path holds no wire loads"
+    }
+    join $lines \n
+}
+
 # BIAS AND LOADS SHARED BY THE BLOCK BENCHES
 set common {
 .include @BENCHES@/pad.spice
@@ -179,6 +206,7 @@ vsrc src 0 dc 0 ac 1 sin(0 0 $tone)
 xsource src rfin 0 lombal_source cblock=1u
 xpad rfin rf_in 0 lombal_pad
 xcore vdd 0 rf_in vb_cg vb_cs vb_casc vb_rel hi_gain out_cg out_cs lombal_core
+[wires {}]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -222,6 +250,7 @@ vdrive_p drive_p 0 dc [dict get $bias out_cg] ac 1 sin([dict get $bias out_cg] 0
 rdrive_p drive_p out_cg $rsource
 vdrive_n drive_n 0 dc [dict get $bias out_cs] ac 1 180 sin([dict get $bias out_cs] 0 $tone)
 rdrive_n drive_n out_cs $rsource
+[wires rf_in]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -245,7 +274,9 @@ foreach branch {p n} input {v(out_cg) v(out_cs)} {
 }
 
 # WHOLE CIRCUIT
-# Pin to mixer load with the pad, as the ac bench builds it, for the transistor gain.
+# Pin to mixer load with the pad, as the ac bench builds it, for the transistor gain over the band
+# in 50 MHz steps, 1 GHz among them.
+set band_points 43
 deck whole "* lombal model: whole circuit, small signal
 .include @HEADER@
 .include @NETLIST@
@@ -260,7 +291,7 @@ if v(xlna.xref.nr) < 0.03
   echo \"error: the bias reference is off at the operating point\"
   quit 1
 end
-ac lin 1 1e9 1e9
+ac lin $band_points 0.4e9 2.5e9
 let gain = (v(out_p) - v(out_n)) / v(rfin)
 wrdata whole_ac.txt gain
 echo \"deck done\"
@@ -379,16 +410,16 @@ set start 10e-9
 deck model "* lombal model: two tones at 2.40 and 2.41 GHz into the Verilog-A model
 vtone1 src 0 dc 0 ac 1 sin(0 $amplitude $f1)
 vtone2 src mid dc 0 sin(0 $amplitude $f2)
-rsource mid rf_in 50
-nlombal rf_in 0 out_p out_n lombal_model
+rsource mid rfin 50
+nlombal rfin 0 out_p out_n lombal_model
 .model $card
 .options reltol=1e-6 vntol=1e-9
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 1 1e9 1e9
-let gain = mag((v(out_p) - v(out_n)) / v(rf_in))
-echo \"dc model_gain \$&gain\"
+ac lin $band_points 0.4e9 2.5e9
+let gain = (v(out_p) - v(out_n)) / v(rfin)
+wrdata model_ac.txt gain
 tran $model_step [expr {$start + $span + 2 * $model_step}] 0 $model_step
 linearize v(out_p) v(out_n)
 let output = v(out_p) - v(out_n)
@@ -396,7 +427,8 @@ wrdata model_tone.txt output
 echo \"deck done\"
 .endc
 .end"
-set model_levels [levels [spice model]]
+spice model
+set model_ac [meas::load model_ac.txt {gain complex}]
 set table [series model_tone.txt {output}]
 if {[catch {fit::twotone [dict get $table time] [dict get $table output] $f1 $f2 $start $span} spectrum]} {
     fail "model two-tone: $spectrum"
@@ -407,10 +439,24 @@ set iip3 [fit::intercept $twotone_dbm $fundamental $third 3]
 set iip2 [fit::intercept $twotone_dbm $fundamental [dict get $spectrum difference] 2]
 
 # FIGURES
-set model_db [expr {20 * log10([dict get $model_levels model_gain])}]
-set row [meas::row [dict get $whole_ac frequency] 1e9]
-set transistor_db [lindex [meas::db [list [lindex [dict get $whole_ac gain] $row]]] 0]
-puts "gain at 1 GHz: model [format %.3f $model_db] dB, transistors [format %.3f $transistor_db] dB"
+# The model against the transistors at 1 GHz, which the row judges, and at worst over the band
+set band_freqs [dict get $whole_ac frequency]
+if {$band_freqs ne [dict get $model_ac frequency]} {
+    fail "model and whole-circuit sweeps differ in frequency"
+}
+set model_db [meas::db [dict get $model_ac gain]]
+set transistor_db [meas::db [dict get $whole_ac gain]]
+set row [meas::row $band_freqs 1e9]
+set band_error 0.0
+foreach frequency $band_freqs model $model_db transistor $transistor_db {
+    if {abs($model - $transistor) >= $band_error} {
+        set band_error [expr {abs($model - $transistor)}]
+        set band_at $frequency
+    }
+}
+puts "gain at 1 GHz: model [format %.3f [lindex $model_db $row]] dB, transistors [format %.3f [lindex $transistor_db $row]] dB"
+puts "gain over 0.4 to 2.5 GHz: largest difference [format %.3f $band_error] dB at [format %.2f [expr {$band_at / 1e9}]] GHz"
 puts "iip3_high_dbm = [format %.4g $iip3]"
 puts "iip2_high_dbm = [format %.4g $iip2]"
-puts "gain_error_db = [format %.4g [expr {abs($model_db - $transistor_db)}]]"
+puts "gain_error_db = [format %.4g [expr {abs([lindex $model_db $row] - [lindex $transistor_db $row])}]]"
+puts "gain_band_error_db = [format %.4g $band_error]"

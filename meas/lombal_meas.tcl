@@ -342,6 +342,54 @@ proc meas::step {high low} {
     }
 }
 
+# SETTLING
+
+# Times at which values cross level, each as a list of time and direction (rise or fall),
+# interpolated between samples.
+proc meas::edges {times values level} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "edges need two or more samples of time and value"
+    }
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {($previous - $level) * ($value - $level) < 0 || ($value == $level && $previous != $level)} {
+            set crossing [expr {$previous_time + ($level - $previous) / double($value - $previous) * ($time - $previous_time)}]
+            lappend result [list $crossing [expr {$value > $previous ? "rise" : "fall"}]]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $result
+}
+
+# Time after start at which values last leave reference by more than tolerance before stop. The
+# value must be inside at stop, or the window was too short to say.
+proc meas::settle {times values reference tolerance start stop} {
+    if {!($start < $stop)} {
+        error "settling window $start to $stop is empty"
+    }
+    set last $start
+    set inside 0
+    set seen 0
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} continue
+        incr seen
+        set inside [expr {abs($value - $reference) <= $tolerance}]
+        if {!$inside} {
+            set last $time
+        }
+    }
+    if {$seen < 2} {
+        error "fewer than two samples between $start and $stop"
+    }
+    if {!$inside} {
+        error "not within $tolerance of $reference by $stop"
+    }
+    expr {$last - $start}
+}
+
 # ENTRY SCRIPTS
 
 # Runs body as a lambda with the run folder set. The body returns name and

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lombal(rf_in, vss, out_p, out_n);
-    inout rf_in, vss, out_p, out_n;
-    electrical rf_in, vss, out_p, out_n;
+module lombal(rfin, vss, out_p, out_n);
+    inout rfin, vss, out_p, out_n;
+    electrical rfin, vss, out_p, out_n;
     electrical in1, in2, in3;              // states of the input admittance
     electrical cg1, cg2, cg3, cg4;          // states of the CG branch
     electrical cs1, cs2, cs3, cs4;          // states of the CS branch
@@ -55,15 +55,15 @@ module lombal(rf_in, vss, out_p, out_n);
         wn = 2 * `M_PI * fn;
 
         // INPUT
-        // in1 is v(rf_in) through the denominator, in2 and in3 its derivatives in units of wn
-        I(in1) <+ V(in1) + d1 * V(in2) + d2 * V(in3) + d3 * ddt(V(in3)) / wn - V(rf_in, vss);
+        // in1 is v(rfin) through the denominator, in2 and in3 its derivatives in units of wn
+        I(in1) <+ V(in1) + d1 * V(in2) + d2 * V(in3) + d3 * ddt(V(in3)) / wn - V(rfin, vss);
         I(in2) <+ V(in2) - ddt(V(in1)) / wn;
         I(in3) <+ V(in3) - ddt(V(in2)) / wn;
-        I(rf_in, vss) <+ c0 * V(in1) + c1 * V(in2) + c2 * V(in3);
+        I(rfin, vss) <+ c0 * V(in1) + c1 * V(in2) + c2 * V(in3);
 
         // CG BRANCH
         I(cg1) <+ V(cg1) + a1_p * V(cg2) + a2_p * V(cg3) + a3_p * V(cg4) + a4_p * ddt(V(cg4)) / wn
-            - V(rf_in, vss);
+            - V(rfin, vss);
         I(cg2) <+ V(cg2) - ddt(V(cg1)) / wn;
         I(cg3) <+ V(cg3) - ddt(V(cg2)) / wn;
         I(cg4) <+ V(cg4) - ddt(V(cg3)) / wn;
@@ -72,7 +72,7 @@ module lombal(rf_in, vss, out_p, out_n);
 
         // CS BRANCH
         I(cs1) <+ V(cs1) + a1_n * V(cs2) + a2_n * V(cs3) + a3_n * V(cs4) + a4_n * ddt(V(cs4)) / wn
-            - V(rf_in, vss);
+            - V(rfin, vss);
         I(cs2) <+ V(cs2) - ddt(V(cs1)) / wn;
         I(cs3) <+ V(cs3) - ddt(V(cs2)) / wn;
         I(cs4) <+ V(cs4) - ddt(V(cs3)) / wn;

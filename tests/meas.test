@@ -750,6 +750,83 @@ test post_balance-2.6 {absent column} -body {
     run balance [folder bal_column [list balance.txt [rename_column $balance out_n out_m]]]
 } -match glob -result {1 {} {post_balance: *balance.txt: no column out_n}}
 
+# SETTLING
+
+test meas-settle-1.1 {edges of a pin that falls and rises, interpolated} -body {
+    meas::edges {0 1 2 3 4 5} {1.2 1.2 0 0 1.2 1.2} 0.6
+} -result {{1.5 fall} {3.5 rise}}
+
+test meas-settle-1.2 {a level touched at a sample counts once} -body {
+    meas::edges {0 1 2} {1 0.5 0} 0.5
+} -result {{1.0 fall}}
+
+test meas-settle-1.3 {edges need two samples} -body {
+    meas::edges {0} {1} 0.5
+} -returnCodes error -result {edges need two or more samples of time and value}
+
+# 0.2 exp(-t) is within 0.01 of 0 after ln(20) = 3.0; the last sample outside is at 2.9.
+test meas-settle-2.1 {decay measured from the window's start} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend times [expr {$k * 0.1}]
+        lappend values [expr {$k < 10 ? 0.0 : 0.2 * exp(-($k - 10) * 0.1)}]
+    }
+    format %.3f [meas::settle $times $values 0.0 0.01 1.0 10.0]
+} -result 2.900
+
+test meas-settle-2.2 {a value that never leaves settles at once} -body {
+    meas::settle {0 1 2 3} {0.5 0.501 0.499 0.5} 0.5 0.01 0 3
+} -result 0
+
+test meas-settle-2.3 {still outside at the window's end} -body {
+    meas::settle {0 1 2 3} {0.5 0.7 0.6 0.55} 0.5 0.01 0 3
+} -returnCodes error -result {not within 0.01 of 0.5 by 3}
+
+test meas-settle-2.4 {empty window} -body {
+    meas::settle {0 1 2 3} {0 0 0 0} 0 0.01 2 2
+} -returnCodes error -result {settling window 2 to 2 is empty}
+
+# POST_FUNCTION
+
+# Pin falls at 10 ns and rises at 60 ns; each output steps away by 0.2 V and decays with 10 ns.
+proc settletable {tau_n {flat 0}} {
+    set lines [list " time v(hi_gain) v(out_p) v(out_n)"]
+    for {set k 0} {$k <= 1000} {incr k} {
+        set time [expr {$k * 0.1e-9}]
+        set pin [expr {$flat || $time < 10e-9 || $time >= 60e-9 ? 1.2 : 0.0}]
+        set p 0.4
+        set n 0.4
+        if {$time >= 10e-9 && $time < 60e-9} {
+            set p [expr {0.4 + 0.2 * exp(-($time - 10e-9) / 10e-9)}]
+            set n [expr {0.4 + 0.2 * exp(-($time - 10e-9) / $tau_n)}]
+        } elseif {$time >= 60e-9} {
+            set p [expr {0.4 - 0.2 * exp(-($time - 60e-9) / 10e-9)}]
+            set n $p
+        }
+        lappend lines [format " %.6e %.6e %.6e %.6e" $time $pin $p $n]
+    }
+    return "[join $lines \n]\n"
+}
+
+# 10 ns ln(40) = 36.9 ns to within 5 mV; the last sample outside lies 0.1 ns before.
+test post_function-1.1 {both edges timed on the slower output} -body {
+    run function [folder fn_settle [list settle.txt [settletable 10e-9]]]
+} -match regexp -result {^0 {range_settle_fall_ns = 36\.[89]\d*
+range_settle_rise_ns = 36\.[89]\d*} {}$}
+
+test post_function-1.2 {an output that has not settled before the next edge} -body {
+    run function [folder fn_slow [list settle.txt [settletable 30e-9]]]
+} -match glob -result {1 {} {post_function: v(out_n) after the fall at 9.95 ns: not within 5e-3 of 4.000000e-01 by 5.995e-8}}
+
+test post_function-1.3 {no range edge} -body {
+    run function [folder fn_flat [list settle.txt [settletable 10e-9 1]]]
+} -match glob -result {1 {} {post_function: settle.txt: range pin edges are '', expected one fall and then one rise}}
+
+test post_function-1.4 {missing file} -body {
+    run function [folder fn_missing {}]
+} -match glob -result {1 {} {post_function: */fn_missing/settle.txt: file not found}}
+
 # CLEAN UP
 file delete -force $scratch
 cleanupTests

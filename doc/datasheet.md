@@ -52,35 +52,71 @@ the ac bench's operating point in the run behind the performance table.
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C)
 and ff_hot (fast devices with low resistors, 1.08 V, 85 C, the headroom corner).
 
+Every figure in this datasheet holds the mixer switches on with DC: lo_ip and lo_qp at vdd, lo_in and
+lo_qn at 0, so that an I and a Q switch load each output. No figure is taken with a switching LO.
+
+The receiver designer sets the following around the IP:
+
+- rf_in sits at the CG sources' DC (table below), so the source must be AC-coupled. The benches use a
+  series capacitor of 50 pF in transients and 1 uF in small-signal runs. With 50 pF the loss at 0.4 GHz
+  is under 0.03 dB into the matched input.
+- out_p and out_n carry the DC of the table below to the mixer's RF terminals, which the mixer's own
+  switches and baseband capacitors take without coupling.
+- hi_gain is a static CMOS level. After it changes, the follower gates step with the core's load nodes
+  and return through their bias resistors and the vb_sf node. The outputs are back within 5 mV of their
+  operating point after the settling times of the table (about 0.03 dB of gain at tt), so a range change
+  must be allowed that long before the gain is relied on. The function bench reads the low range 210 ns
+  after the edge, which is before this, and its low-range gain is therefore not the settled one.
+
+### Operating points by corner
+
+<!-- operating points: written by make datasheet (scripts/datasheet.tcl); do not edit -->
+<!-- end of operating points -->
+
 ## Performance
 
-Transistor figures are from `signoff run signoff/lombal.toml`, the run that CI makes on this revision,
-with the balun core simulated from its Magic extraction (wiring capacitance) and the bias, followers and
-mixer from their schematics. Model figures are from the model bench in the same run: the Verilog-A model
-fitted at each corner from block benches of that circuit. The limits are the specification's.
+The table is written by `make datasheet` from build/signoff/lombal, the folder of
+`signoff run signoff/lombal.toml`, which is the run that CI makes on this revision. `make datasheet-check`
+fails when the table and the run differ. A "core extracted" row simulates the balun core from its Magic
+extraction (wiring capacitance) and the bias, followers and mixer from their schematics. A "model" row is
+from the model bench in the same run: the Verilog-A model fitted at each corner from block benches of that
+circuit, and model_gain compares it with the whole circuit's transistors at 1 GHz. The limits are the
+specification's.
 
-| row | limit | tt | worst | worst corner | from | status |
+<!-- performance table: written by make datasheet (scripts/datasheet.tcl); do not edit -->
+
+| row | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|
-| function_typical, gain at 1 GHz in transient | at least 14 dB | 17.03 dB | | | core extracted | met |
-| function, gain at 1 GHz in transient | at least 14 dB | 17.03 dB | 15.68 dB | ss_cold | core extracted | met |
-| gain_high, lowest over 0.4 to 2.5 GHz | at least 14 dB | 16.56 dB | 14.49 dB | ss_hot | core extracted | met |
+| function_typical | at least 14 dB | 17.03 dB | 17.03 dB | tt | core extracted | met |
+| function | at least 14 dB | 17.03 dB | 15.68 dB | ss_cold | core extracted | met |
+| gain_high | at least 14 dB | 16.56 dB | 14.49 dB | ss_hot | core extracted | met |
 | gain_step_min | at least 10 dB | 11.08 dB | 10.48 dB | ss_cold | core extracted | met |
 | gain_step_max | at most 14 dB | 11.65 dB | 12.02 dB | ff_cold | core extracted | met |
 | s11_high | at most -8 dB | -9.20 dB | -8.61 dB | ss_hot | core extracted | met |
 | s11_low | at most -8 dB | -10.69 dB | -9.37 dB | ss_hot | core extracted | met |
-| nf_high, worst over 0.4 to 2.5 GHz | at most 4.5 dB | 3.54 dB | 4.494 dB | ss_hot | core extracted | met |
-| balance_amplitude, 20 mismatch samples | at most 1.5 dB | 1.24 dB | 1.47 dB | ff_hot | core extracted | met |
-| balance_phase, 20 mismatch samples | at most 10 deg | 8.1 deg | 9.4 deg | ss_cold | core extracted | met |
-| k_high, k_low, 10 MHz to 20 GHz | above 1 | 39, 600 | 29, 410 | ff_hot | core extracted | met |
-| delta_high, delta_low | below 1 | 0.79, 0.77 | 0.84, 0.82 | ss_hot | core extracted | met |
-| startup_10ns, startup_10us | 0.95 to 1.05 | 1.000, 1.000 | 1.000 | all | core extracted | met |
-| startup_dead (own row) | 0.95 to 1.05 | 1.010 | 1.020 | ss_hot | core extracted | met |
-| power_high | at most 25 mW | 24.2 mW | | | core extracted | met |
-| mixer_load (own row), switches on an output | at least 2 | 2 | 2 | all | core extracted | met |
-| iip3_high, 2.40 and 2.41 GHz | at least -12 dBm | 5.57 dBm | -1.29 dBm | ff_hot | model | met |
-| model_gain, model less transistors at 1 GHz | at most 1 dB | 0.16 dB | 0.24 dB | ss_hot | model and core extracted | met |
-| nf_1ghz (stretch) | at most 3.2 dB | 3.10 dB | | | core extracted | met |
-| iip2_high (stretch), 20 mismatch samples | at least 25 dBm | | 12.5 dBm | tt sample 6 | model | missed, gates nothing |
+| nf_high | at most 4.5 dB | 3.54 dB | 4.49 dB | ss_hot | core extracted | met |
+| balance_amplitude | at most 1.5 dB |  | 1.47 dB | ff_hot sample 4 | core extracted | met |
+| balance_phase | at most 10 deg |  | 9.40 deg | ss_cold sample 12 | core extracted | met |
+| k_high | at least 1 | 38.66 | 28.87 | ff_hot | core extracted | met |
+| delta_high | at most 1 | 0.79 | 0.84 | ss_hot | core extracted | met |
+| k_low | at least 1 | 599.85 | 410.21 | ff_hot | core extracted | met |
+| delta_low | at most 1 | 0.77 | 0.82 | ss_hot | core extracted | met |
+| startup_10ns | 0.95 to 1.05 | 1.00 | 1.00 | ss_cold | core extracted | met |
+| startup_10us | 0.95 to 1.05 | 1.00 | 1.00 | ff_hot | core extracted | met |
+| power_high | at most 25 mW | 24.18 mW | 24.18 mW | tt | core extracted | met |
+| iip3_high | at least -12 dBm | 5.57 dBm | -1.29 dBm | ff_hot | model | met |
+| model_gain | at most 1 dB | 0.16 dB | 0.24 dB | ss_hot | model | met |
+| nf_1ghz | at most 3.2 dB | 3.10 dB | 3.10 dB | tt | core extracted | met, stretch |
+| iip2_high | at least 25 dBm |  | 12.47 dBm | tt sample 6 | model | missed, stretch, gates nothing |
+| mixer_load | at least 2 | 2.00 | 2.00 | tt | core extracted | met |
+| startup_dead | 0.95 to 1.05 | 1.01 | 1.02 | ss_hot | core extracted | met |
+
+Written by scripts/datasheet.tcl from build/signoff/lombal, a run of signoff 1.6c with the verdict PASS.
+Every figure is rounded to two decimals. The tt column gives the value at tt without mismatch, so it is
+blank for a row judged on mismatch samples alone. Worst, where and status are as signoff judged the row.
+The rows mixer_load and startup_dead are the project's own, beyond the specification.
+
+<!-- end of performance table -->
 
 nf_high holds with 0.006 dB to spare at ss_hot and balance_amplitude with 0.03 dB at ff_hot. The
 transistor two-tone of `make twotone` and the model's agreement with it were not rerun on this
@@ -125,7 +161,13 @@ source, and starts the beta-multiplier reference in its running state with
 `make example` does all of this for tests/cases/lombal_example.sch and prints its gain at 1 GHz
 (17.16 dB at tt on this revision, with the schematic core).
 
-For system simulation, the Verilog-A model (doc/model.md) stands in for the whole IP in the high range.
+For system simulation, the Verilog-A model (doc/model.md) covers less than the IP. It has four pins
+(rfin, vss, out_p, out_n) against the symbol's 14. Its input is the pin RFIN ahead of the pad, with the pad
+and bondwire folded into its input admittance, and its outputs are ideal voltage sources at the mixer's RF
+terminals with the held-on mixer folded in. It models the high range only, with the mixer switches on
+with DC, and its responses are fitted from 0.2 to 5 GHz and checked against the transistors from 0.4 to
+2.5 GHz. It has no AC coupling, so it conducts and amplifies at DC where the IP does not, and it has no
+supply, bias, range pin or baseband nodes.
 
 ## Open
 
