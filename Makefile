@@ -58,7 +58,7 @@ signoff: netlist layout model
 test:
 	tclsh tests/all.tcl
 
-check: signoff test
+check: signoff datasheet-check test
 
 # CROSSINGS
 CROSSINGS := ss_lowrc_cold,ff_highrc_cold,tt_highrc_hot,ff_highrc_hot,ss_lowrc_hot
@@ -111,7 +111,8 @@ doc/plots/layout.png: build/layout/lombal_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
 
 # DATASHEET
-# The performance table of doc/datasheet.md, between its two marker lines, from the same run.
+# The performance table and the operating points of doc/datasheet.md, between their marker lines, from
+# the same run. make check fails when the committed datasheet differs from the run it has just made.
 DATASHEET_SPECS := signoff/lombal.limits.toml signoff/lombal.toml
 
 datasheet: plots

@@ -41,6 +41,12 @@ if switches_on_n < switches_on_p
 end
 echo "switches_on_min = $&switches_on_min"
 
+* Held-on switch and follower output resistances, which set the baseband pole, for the datasheet
+let ron_switch = 1 / @n.xlna.xmixer.xmip1.nsg13_lv_nmos[gds]
+let rout_follower = 1 / (@n.xlna.xsf.xmsfp.nsg13_lv_nmos[gm] + @n.xlna.xsf.xmsfp.nsg13_lv_nmos[gds])
+echo "op ron_switch $&ron_switch"
+echo "op rout_follower $&rout_follower"
+
 ac dec 40 1e8 5e9
 let gain_high = (v(out_p) - v(out_n)) / v(rfin)
 

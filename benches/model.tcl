@@ -40,7 +40,6 @@ set settle [expr {3 * $period}]
 set window [expr {4 * $period}]
 set levels {-35 -29 -24 -20}                ;# dBm available, one tone
 set twotone_dbm -30                         ;# each of the two tones
-set rsource 500                             ;# about the core's output resistance
 
 # NGSPICE
 # Each deck runs in the run folder with its own start-up file, one thread.
@@ -94,9 +93,8 @@ proc levels {text} {
 }
 
 # WIRE LOADS
-# The top-level estimates that the whole circuit carries, on the bench's ground. A deck leaves out
-# the nets it does not have.
-proc wires {absent} {
+# The top-level estimates that the whole circuit carries, on the bench's ground
+proc wires {} {
     set path [file join $::root cells lombal_wires.spice]
     if {[catch {open $path r} channel]} {
         fail "$path: $channel"
@@ -111,7 +109,6 @@ proc wires {absent} {
             fail "$path: '$line' is not a capacitor to vss"
         }
         lassign $line name node - value
-        if {$node in $absent} continue
         lappend lines "$name $node 0 $value"
     }
     if {![llength $lines]} {
@@ -192,13 +189,14 @@ proc readings {file_stem input output} {
     return $result
 }
 
-# CORE WITH ITS LOADS
-# The core on the extracted netlist, driven from 50 ohm through the pad, loaded by the followers
-# and the mixer; read at the pin and at out_cg and out_cs.
+# CHAIN WITH ITS LOADS
+# The extracted core driven from 50 ohm through the pad, with the followers and the held-on mixer,
+# read at the pin and at out_p and out_n. Each branch's response and polynomial come from this one
+# deck, so the follower sees the core's own output impedance and frequency response.
 set settings [lmap dbm $levels {
     list "alter @vsrc\[sin\] = \[ 0 [model::amplitude $dbm] $tone \]"
 }]
-deck core "* lombal model: core with its loads
+deck chain "* lombal model: core, followers and mixer with their loads
 .include @HEADER@
 .include @NETLIST@
 $common
@@ -206,71 +204,30 @@ vsrc src 0 dc 0 ac 1 sin(0 0 $tone)
 xsource src rfin 0 lombal_source cblock=1u
 xpad rfin rf_in 0 lombal_pad
 xcore vdd 0 rf_in vb_cg vb_cs vb_casc vb_rel hi_gain out_cg out_cs lombal_core
-[wires {}]
+[wires]
 .control
 set wr_singlescale
 set wr_vecnames
 $checked
-echo \"dc out_cg \$&v(out_cg)\"
-echo \"dc out_cs \$&v(out_cs)\"
 echo \"dc out_p \$&v(out_p)\"
 echo \"dc out_n \$&v(out_n)\"
 ac dec 20 1e7 5e9
-let core_p = v(out_cg) / v(rfin)
-let core_n = v(out_cs) / v(rfin)
+let branch_p = v(out_p) / v(rfin)
+let branch_n = v(out_n) / v(rfin)
 let zin = v(rfin) / (-i(vsrc))
-wrdata core_ac.txt core_p core_n zin
-[tones core_tone {v(rfin) v(out_cg) v(out_cs)} $settings]
+wrdata chain_ac.txt branch_p branch_n zin
+[tones chain_tone {v(rfin) v(out_p) v(out_n)} $settings]
 echo \"deck done\"
 .endc
 .end"
-set bias [levels [spice core]]
+set bias [levels [spice chain]]
 
-set core_ac [meas::load core_ac.txt {core_p complex core_n complex zin complex}]
-foreach branch {p n} node {v(out_cg) v(out_cs)} {
-    set core_readings_$branch [readings core_tone v(rfin) $node]
-    if {[catch {model::block {*}[set core_readings_$branch]} result]} {
-        fail "core $branch fit: $result"
+set chain_ac [meas::load chain_ac.txt {branch_p complex branch_n complex zin complex}]
+foreach branch {p n} {
+    if {[catch {model::block {*}[readings chain_tone v(rfin) v(out_$branch)]} result]} {
+        fail "branch $branch polynomial: $result"
     }
-    set core_$branch $result
-}
-
-# FOLLOWERS WITH THE MIXER
-# Driven in antiphase at out_cg and out_cs through about the core's output resistance, at the
-# levels that the core reached.
-set settings [lmap p [lindex $core_readings_p 1] n [lindex $core_readings_n 1] {
-    list "alter @vdrive_p\[sin\] = \[ [dict get $bias out_cg] [meas::magnitude $p] $tone \]" \
-        "alter @vdrive_n\[sin\] = \[ [dict get $bias out_cs] [meas::magnitude $n] $tone 0 0 180 \]"
-}]
-deck follower "* lombal model: followers with the mixer
-.include @HEADER@
-.include @NETLIST@
-$common
-vdrive_p drive_p 0 dc [dict get $bias out_cg] ac 1 sin([dict get $bias out_cg] 0 $tone)
-rdrive_p drive_p out_cg $rsource
-vdrive_n drive_n 0 dc [dict get $bias out_cs] ac 1 180 sin([dict get $bias out_cs] 0 $tone)
-rdrive_n drive_n out_cs $rsource
-[wires rf_in]
-.control
-set wr_singlescale
-set wr_vecnames
-$checked
-ac dec 20 1e7 5e9
-let follower_p = v(out_p) / v(out_cg)
-let follower_n = v(out_n) / v(out_cs)
-wrdata follower_ac.txt follower_p follower_n
-[tones follower_tone {v(out_cg) v(out_cs) v(out_p) v(out_n)} $settings]
-echo \"deck done\"
-.endc
-.end"
-spice follower
-
-set follower_ac [meas::load follower_ac.txt {follower_p complex follower_n complex}]
-foreach branch {p n} input {v(out_cg) v(out_cs)} {
-    if {[catch {model::block {*}[readings follower_tone $input v(out_$branch)]} result]} {
-        fail "follower $branch fit: $result"
-    }
-    set follower_$branch $result
+    set polynomial_$branch $result
 }
 
 # WHOLE CIRCUIT
@@ -301,13 +258,9 @@ spice whole
 set whole_ac [meas::load whole_ac.txt {gain complex}]
 
 # FIT
-# Each branch is the product of its core and follower responses, fitted as a rational function
-# over 0.2 to 5 GHz; its polynomial is the cascade of the two block polynomials at the tone.
-# The input is fitted as an admittance over the same band.
-set freqs [dict get $core_ac frequency]
-if {$freqs ne [dict get $follower_ac frequency]} {
-    fail "core and follower sweeps differ in frequency"
-}
+# Each branch response is fitted as a rational function over 0.2 to 5 GHz, and the input as an
+# admittance over the same band.
+set freqs [dict get $chain_ac frequency]
 proc band {freqs values} {
     set picked_freqs {}
     set picked_values {}
@@ -327,12 +280,6 @@ proc coefficients {prefix suffix values first} {
         incr index
     }
     return $result
-}
-
-# Complex value at a frequency, interpolated in its real and imaginary parts on log frequency.
-proc complex_at {freqs values frequency} {
-    list [meas::at $freqs [lmap value $values {lindex $value 0}] $frequency] \
-        [meas::at $freqs [lmap value $values {lindex $value 1}] $frequency]
 }
 
 # Rational fit at the first order of the list when that fit is stable and passes the check. A
@@ -367,25 +314,19 @@ proc best_fit {freqs values orders {check {}}} {
 
 set parameters {}
 foreach branch {p n} {
-    set products [lmap core [dict get $core_ac core_$branch] follower [dict get $follower_ac follower_$branch] {
-        meas::multiply $core $follower
-    }]
-    lassign [band $freqs $products] band_freqs band_values
-
+    lassign [band $freqs [dict get $chain_ac branch_$branch]] band_freqs band_values
     if {[catch {best_fit $band_freqs $band_values {3 4 2 4 3 3 2 3 1 2}} section]} {
         fail "branch $branch response: $section"
     }
-    set low [complex_at $freqs [dict get $follower_ac follower_$branch] [expr {$f2 - $f1}]]
-    set second [complex_at $freqs [dict get $follower_ac follower_$branch] [expr {$f1 + $f2}]]
-    set chain [model::cascade [set core_$branch] [set follower_$branch] $low $second]
+    set polynomial [set polynomial_$branch]
     lappend parameters {*}[coefficients b _$branch [dict get $section numerator] 0] \
         {*}[coefficients a _$branch [dict get $section denominator] 1] \
-        k2_$branch [dict get $chain k2] k3_$branch [dict get $chain k3] vdc_$branch [dict get $bias out_$branch]
+        k2_$branch [dict get $polynomial k2] k3_$branch [dict get $polynomial k3] vdc_$branch [dict get $bias out_$branch]
     puts "fit: branch $branch order [dict get $section order], rms error [format %.4f [dict get $section residual]],\
-        k2 [format %.4g [dict get $chain k2]] 1/V, k3 [format %.4g [dict get $chain k3]] 1/V^2"
+        k2 [format %.4g [dict get $polynomial k2]] 1/V, k3 [format %.4g [dict get $polynomial k3]] 1/V^2"
 }
 
-set admittances [lmap value [dict get $core_ac zin] {meas::divide {1.0 0.0} $value}]
+set admittances [lmap value [dict get $chain_ac zin] {meas::divide {1.0 0.0} $value}]
 lassign [band $freqs $admittances] band_freqs band_values
 if {[catch {best_fit $band_freqs $band_values {2 3 1 2 2 2 1 1} model::passive} input]} {
     fail "input admittance: $input"
@@ -460,3 +401,4 @@ puts "iip3_high_dbm = [format %.4g $iip3]"
 puts "iip2_high_dbm = [format %.4g $iip2]"
 puts "gain_error_db = [format %.4g [expr {abs([lindex $model_db $row] - [lindex $transistor_db $row])}]]"
 puts "gain_band_error_db = [format %.4g $band_error]"
+puts "model_gain_high_db = [format %.5g [tcl::mathfunc::min {*}$model_db]]"

@@ -201,13 +201,13 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R26
      - The model is 0.39 to 0.55 dB above the transistors where the two tones sit, while model_gain checks 1 GHz alone.
      - serious
-     - Not in this revision: the model is refitted on the new circuit when its repairs are made.
-     - ``model`` bench.
+     - The model bench fits on the wire-loaded chain and prints gain_band_error_db, the largest model-to-transistor gain difference from 0.4 to 2.5 GHz, beside gain_error_db: 0.018 to 0.031 dB over the five corners in ``signoff run signoff/lombal.toml`` of the model repairs. doc/model.md takes the remaining IIP3 difference apart against ``make twotone`` at tt: the fundamental agrees within 0.003 dB, the block cascade gave way to one polynomial on the chain (0.46 to 0.73 dB from the transistors at five corners, against up to 2.68 dB), and the rest follows the tone spacing.
+     - ``model`` bench at five corners; ``make twotone``; doc/model.md.
    * - R27
      - The model's block benches leave out the top-level wire loads, which explains 0.2 dB of model_gain.
      - serious
-     - Not in this revision, as R26.
-     - ``model`` bench.
+     - The chain deck of the model bench carries the lines of cells/lombal_wires.spice on the bench's ground. gain_error_db is 0.000 to 0.021 dB over the five corners in the same run, where it was 0.11 to 0.24 dB.
+     - model_gain row.
    * - R28
      - Strings, out_cs, the d_cs trunk and the cascode columns carried more current than the kit's current-density rules allow for their widths and cuts.
      - serious
@@ -231,8 +231,8 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R32
      - The datasheet claims more for the model than it covers and leaves out operating conditions.
      - moderate
-     - Not in this revision: the datasheet is rewritten with the model's repairs.
-     - the datasheet.
+     - The model's input port is rfin, and the datasheet and doc/model.md state its scope (RFIN with the pad to out_p and out_n, high range, mixer held on with DC, fitted from 0.2 to 5 GHz, no AC coupling). The datasheet gains what a receiver designer sets around the IP and a table of operating points by corner (rf_in and output DC, switch and follower resistances, range-switch settling from the function bench). ``make datasheet`` writes that table and the performance table from build/signoff/lombal, and ``make check`` fails when they differ from the run.
+     - ``make datasheet-check`` in ``make check``; tests/datasheet.test.
    * - R33
      - The injector fault failed at tt only through the 150 ns window.
      - minor
@@ -335,5 +335,5 @@ they name another run.
    * - D9
      - The baseband pole of the stated need, 4 Ron x 2 pF, is the single-balanced one and leaves out the follower's output resistance.
      - minor
-     - Restated: each baseband capacitor of the double-balanced mixer is reached half the period, so the pole is 1/(2 pi 2 (Ron + Rout) 2 pF), 51 MHz at ss_hot with Ron 760 ohm and Rout 28 ohm read from the ac operating point, over twice a 20 MHz channel. Beside the devices and in the datasheet.
+     - Restated: each baseband capacitor of the double-balanced mixer is reached half the period, so the pole is 1/(2 pi 2 (Ron + Rout) 2 pF), 51 MHz at ss_hot with Ron 757 ohm and Rout 27 ohm from the ac operating point (datasheet, operating points), over twice a 20 MHz channel. Beside the devices and in the datasheet.
      - cells/lombal_mixer.sch; the datasheet pin notes.

@@ -52,29 +52,6 @@ proc model::complex_fit {xs values powers} {
     lmap re $real im $imaginary {list $re $im}
 }
 
-# CASCADE
-# Core then follower, both referred to their own linear outputs. low and second are the follower's
-# complex gains at the difference tone and at twice the tone. The core's second-order output, its
-# shift and its second harmonic, reaches the follower's square law and returns at the tone; the part
-# in phase with the fundamental adds to k3.
-proc model::cascade {core follower low second} {
-    set core_gain [dict get $core gain]
-    set follower_gain [dict get $follower gain]
-    set through [expr {[meas::magnitude $follower_gain] ** 2}]
-    set reach [expr {[meas::magnitude $core_gain] ** 2}]
-    set k2c [dict get $core k2]
-    set k2f [dict get $follower k2]
-
-    set chain [meas::multiply $core_gain $follower_gain]
-    set turn [meas::divide [meas::conjugate $chain] $chain]
-    set mixed [meas::multiply $turn [meas::multiply $second [dict get $core second]]]
-    set returned [expr {$k2f * ([lindex $low 0] * $k2c * $reach + [lindex $mixed 0]) / ($through * $reach)}]
-
-    set k2 [expr {$k2c * [meas::magnitude $low] / $through + $k2f}]
-    set k3 [expr {[dict get $core k3] / $through + [dict get $follower k3] + 4.0 / 3.0 * $returned}]
-    dict create gain $chain k2 $k2 k3 $k3
-}
-
 # PASSIVITY
 # A fitted input admittance must not deliver power at any frequency that a bench can excite.
 proc model::passive {numerator denominator {lowest 1e6} {highest 1e11} {points 400}} {

@@ -346,17 +346,17 @@ proc conditions_lines {run spec_files} {
             }
         }
     }
-    set lines [list "| corner | supply | temperature | rf_in DC | out_p, out_n DC | settling, high to low range\
-        | settling, low to high range |" "|---|---|---|---|---|---|---|"]
+    set lines [list "| corner | supply | temperature | rf_in DC | out_p, out_n DC | mixer switch on | follower output\
+        | settling, high to low range | settling, low to high range |" "|---|---|---|---|---|---|---|---|---|"]
     foreach corner $corners {
         set deck [file join $run spec ac $corner run.sp]
         if {![regexp {^\* run at [^,]+, (\S+) V, (\S+) C} [lindex [split [read_text $deck] \n] 0] -> supply temperature]} {
             fail "$deck: the title line gives no supply and temperature"
         }
         set log [file join $run spec ac $corner run.log]
-        set levels [run_lines $log {^dc (\S+) (\S+)$}]
+        set levels [run_lines $log {^(?:dc|op) (\S+) (\S+)$}]
         set settling [run_lines [file join $run spec function $corner post.log] {^(range_settle_\w+_ns) = (\S+)$}]
-        foreach {source names} [list $log {rf_in out_p out_n} function/$corner/post.log \
+        foreach {source names} [list $log {rf_in out_p out_n ron_switch rout_follower} function/$corner/post.log \
                 {range_settle_fall_ns range_settle_rise_ns}] {
             foreach name $names {
                 if {![dict exists $levels $name] && ![dict exists $settling $name]} {
@@ -369,10 +369,12 @@ proc conditions_lines {run spec_files} {
             append outputs ", [format %.3f [dict get $levels out_n]]"
         }
         lappend lines "| $corner | $supply V | $temperature C | [format %.3f [dict get $levels rf_in]] V | $outputs V\
+            | [format %.0f [dict get $levels ron_switch]] ohm | [format %.1f [dict get $levels rout_follower]] ohm\
             | [format %.0f [dict get $settling range_settle_fall_ns]] ns | [format %.0f [dict get $settling range_settle_rise_ns]] ns |"
     }
-    set note "Written by scripts/datasheet.tcl from $run. The DC levels are the high range's operating point in\
-        the ac bench. Settling is the time from the range pin's edge until out_p and out_n are both back\
+    set note "Written by scripts/datasheet.tcl from $run. The DC levels and resistances are the high range's\
+        operating point in the ac bench: the on-resistance of one held-on mixer switch and the output\
+        resistance of one follower, 1/(gm + gds). Settling is the time from the range pin's edge until out_p and out_n are both back\
         within 5 mV of their operating point, from the function bench with the tone off."
     return [list "" {*}$lines "" {*}[wrap $note 105] ""]
 }

@@ -231,7 +231,7 @@ test datasheet-4.1 {operating points come from the ac and function runs of every
     set folder [copy points]
     generate $folder
     set text [contents [file join $folder datasheet.md]]
-    list [regexp -line {^\| tt \| 1\.2 V \| 27 C \| 0\.265 V \| 0\.386 V \| 582 ns \| 658 ns \|$} $text] \
+    list [regexp -line {^\| tt \| 1\.2 V \| 27 C \| 0\.265 V \| 0\.386 V \| 454 ohm \| 19\.0 ohm \| 582 ns \| 658 ns \|$} $text] \
         [regexp -line {^\| ff_hot \|.*\| 0\.405, 0\.401 V \|} $text]
 } -result {1 1}
 
@@ -241,7 +241,7 @@ test datasheet-4.2 {check mode finds a newer operating point} -body {
     change [file join $folder run spec function ss_hot post.log] {range_settle_rise_ns = 701.4} {range_settle_rise_ns = 801.4}
     lassign [verify $folder] code output
     list $code [lrange [split $output \n] 0 1] [lindex [split $output \n] end]
-} -result {1 {{- | ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 612 ns | 701 ns |} {+ | ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 612 ns | 801 ns |}} {datasheet: the conditions block in datasheet.md differs from run (- datasheet, + run)}}
+} -result {1 {{- | ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 757 ohm | 26.9 ohm | 612 ns | 701 ns |} {+ | ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 757 ohm | 26.9 ohm | 612 ns | 801 ns |}} {datasheet: the conditions block in datasheet.md differs from run (- datasheet, + run)}}
 
 test datasheet-4.3 {corner without its ac log} -body {
     set folder [copy noaclog]
@@ -255,7 +255,13 @@ test datasheet-4.4 {ac log without an output level} -body {
     refused $folder run datasheet.md limits.toml own.toml
 } -result {1 {datasheet: run/spec/ac/tt/run.log gives no out_n} 1}
 
-test datasheet-4.5 {settling figure that is not a number} -body {
+test datasheet-4.5 {ac log without the switch resistance} -body {
+    set folder [copy noron]
+    change [file join $folder run spec ac ff_hot run.log] "op ron_switch 380.2\n" {}
+    refused $folder run datasheet.md limits.toml own.toml
+} -result {1 {datasheet: run/spec/ac/ff_hot/run.log gives no ron_switch} 1}
+
+test datasheet-4.7 {settling figure that is not a number} -body {
     set folder [copy badsettle]
     change [file join $folder run spec function tt post.log] {range_settle_fall_ns = 582.499147} {range_settle_fall_ns = nan}
     refused $folder run datasheet.md limits.toml own.toml

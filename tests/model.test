@@ -106,37 +106,6 @@ test block-2.4 {a garbled amplitude fails} -body {
     model::block $inputs [lreplace $outputs 1 1 {nan 0.2}] $shifts $seconds
 } -returnCodes error -match glob -result *
 
-# CASCADE
-# A memoryless core a x + k2c (a x)^2 + k3c (a x)^3 into a memoryless follower of gain b gives
-# k2 = k2c / b + k2f and k3 = k3c / b^2 + 2 k2f k2c / b + k3f on u = a b x.
-
-set core [dict create gain {2.0 0.0} k2 0.5 k3 -1.0 second {1.0 0.0}]
-set follower [dict create gain {0.6 0.0} k2 0.4 k3 -0.3 second {0.0 0.0}]
-
-test cascade-1.1 {memoryless stages compose as their polynomials do} -body {
-    pick [model::cascade $core $follower {0.6 0.0} {0.6 0.0}] {gain k2 k3}
-} -match near9 -result {{1.2 0.0} 1.2333333333 -2.4111111111}
-
-test cascade-1.2 {turning the core's phase with its harmonic changes nothing} -body {
-    set turned [dict create gain [polar 2.0 0.7] k2 0.5 k3 -1.0 second [polar 1.0 1.4]]
-    pick [model::cascade $turned $follower {0.6 0.0} {0.6 0.0}] {k2 k3}
-} -match near9 -result {1.2333333333 -2.4111111111}
-
-test cascade-1.3 {a second harmonic in quadrature returns nothing at the tone} -body {
-    set quadrature [dict create gain {2.0 0.0} k2 0.5 k3 -1.0 second {0.0 1.0}]
-    dict get [model::cascade $quadrature $follower {0.6 0.0} {0.6 0.0}] k3
-} -match near9 -result -2.6333333333
-
-test cascade-1.4 {a follower with no square law passes the core's terms alone} -body {
-    set plain [dict create gain {0.6 0.0} k2 0.0 k3 0.0 second {0.0 0.0}]
-    pick [model::cascade $core $plain {0.6 0.0} {0.6 0.0}] {k2 k3}
-} -match near9 -result {0.8333333333 -2.7777777778}
-
-test cascade-2.1 {a follower with no gain fails} -body {
-    set dead [dict create gain {0.0 0.0} k2 0.4 k3 -0.3 second {0.0 0.0}]
-    model::cascade $core $dead {0.6 0.0} {0.6 0.0}
-} -returnCodes error -match glob -result *
-
 # PASSIVITY
 
 test passive-1.1 {a conductance with a pole is passive} -body {

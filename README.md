@@ -32,32 +32,15 @@ Every figure below is from the run `signoff run signoff/lombal.toml` of this rev
 build/signoff/lombal/spec/table.md). In that run the balun core with its range switch is simulated from
 its Magic extraction (wiring capacitance, parasitics = "c"), and the reference, replicas, followers and
 mixer from their schematics with estimated wire loads. signoff labels such rows "on the schematic",
-because not every block is extracted. The iip3_high, model_gain and iip2_high figures come from the
+because not every block is extracted. The iip3_high, model_gain, model_gain_high and iip2_high figures come from the
 model bench of the same run, which fits the Verilog-A model at each corner from block benches of that
 circuit and runs the model (doc/model.md). The limits are the specification's.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| function_typical, gain at 1 GHz in transient | at least 14 dB | 17.03 dB | | met |
-| function, gain at 1 GHz in transient | at least 14 dB | 17.03 dB | 15.68 dB (ss_cold) | met |
-| gain_high, lowest over 0.4 to 2.5 GHz | at least 14 dB | 16.56 dB | 14.49 dB (ss_hot) | met |
-| gain_step_min | at least 10 dB | 11.08 dB | 10.48 dB (ss_cold) | met |
-| gain_step_max | at most 14 dB | 11.65 dB | 12.02 dB (ff_cold) | met |
-| s11_high | at most -8 dB | -9.20 dB | -8.61 dB (ss_hot) | met |
-| s11_low | at most -8 dB | -10.69 dB | -9.37 dB (ss_hot) | met |
-| nf_high, worst over the band | at most 4.5 dB | 3.54 dB | 4.494 dB (ss_hot) | met |
-| balance_amplitude, worst of 20 mismatch samples | at most 1.5 dB | 1.24 dB | 1.47 dB (ff_hot sample 4) | met |
-| balance_phase, worst of 20 mismatch samples | at most 10 deg | 8.1 deg | 9.4 deg (ss_cold sample 12) | met |
-| k_high, k_low | above 1 | 39, 600 | 29, 410 (ff_hot) | met |
-| delta_high, delta_low | below 1 | 0.79, 0.77 | 0.84, 0.82 (ss_hot) | met |
-| startup_10ns, startup_10us | 0.95 to 1.05 | 1.000, 1.000 | 1.000 | met |
-| startup_dead (own row), 150 ns after release from the dead state | 0.95 to 1.05 | 1.010 | 1.020 (ss_hot) | met |
-| power_high | at most 25 mW | 24.2 mW | | met |
-| mixer_load (own row), switches on an output | at least 2 | 2 | 2 | met |
-| iip3_high, model two-tone at 2.40 and 2.41 GHz | at least -12 dBm | 5.57 dBm | -1.29 dBm (ff_hot) | met, model |
-| model_gain, model less transistors at 1 GHz | at most 1 dB | 0.16 dB | 0.24 dB (ss_hot) | met, model |
-| nf_1ghz (stretch) | at most 3.2 dB | 3.10 dB | | met |
-| iip2_high (stretch), 20 mismatch samples | at least 25 dBm | | 12.5 dBm (tt sample 6) | missed, model, gates nothing |
+The table of every row, with its limit, its value at tt and its worst corner, is the performance table
+of the datasheet (doc/datasheet.md). `make datasheet` writes it, with the operating points by corner and
+the plots, from build/signoff/lombal after that run, and `make check` fails when the committed datasheet
+and the run differ (`make datasheet-check`). Every row is met, and the stretch row iip2_high is missed
+and gates nothing.
 
 The margins on nf_high (0.006 dB at ss_hot) and balance_amplitude (0.03 dB at ff_hot) are small, and
 the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the LO drive are not free. Both
@@ -65,7 +48,7 @@ configurations end in SIGNOFF PASS. The drawn core is judged on its own in `sign
 signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 786 fF of extracted wiring,
 and the locked step row on the extracted core. The three planted faults are caught: the start-up
 injector removed (startup_dead misses at every corner), the follower gate feed wired to vb_sink in
-place of vb_sf (the model's iip3_high misses at ss_cold and ss_hot), and one CS drain strap left off in
+place of vb_sf (the model fitted on that circuit misses the own row model_gain_high at every corner), and one CS drain strap left off in
 the layout (LVS).
 
 Items outside CI are on the pending list (signoff/pending), which CI prints: the crossings and the
@@ -108,8 +91,10 @@ GDS under build/layout), `make test` (the tcltest suite alone), `make sim BENCH=
 bench at one corner), `make oppoint CORNER=ff_hot` (per-device operating point and load-node capacitance on the schematic, failing on a device under 50 mV over Vdsat), `make rc` (the core with wire resistance, outside CI),
 `make crossings` (the crossings outside CI, doc/crossings.md), `make gmid` (the kit's gm/Id tables
 under build/gmid, a design aid), `make model` (the Verilog-A model compiled by OpenVAF into build/model),
-`make twotone` (the transistor two-tone at tt outside CI, doc/model.md), `make plots` (the datasheet's
-plots in doc/plots, from ac, noise and sparam runs and the GDS), `make ip` (build/ip/lombal.spice, the IP
+`make twotone` (the transistor two-tone at tt outside CI, doc/model.md), `make datasheet` (the datasheet's
+performance table, operating points and plots, from the sign-off run in build/signoff/lombal and the GDS),
+`make datasheet-check` (fails when the committed datasheet differs from that run), `make plots` (the
+plots alone), `make ip` (build/ip/lombal.spice, the IP
 netlist that the xschem symbol cells/lombal.sym pulls in) and `make example` (the symbol in an example
 receiver schematic, netlisted and simulated).
 
@@ -124,9 +109,10 @@ receiver schematic, netlisted and simulated).
 | out_p, out_n | RF output | the mixer's RF terminals, where gain is taken |
 | bb_ip, bb_in, bb_qp, bb_qn | baseband | the mixer's 2 pF capacitor nodes |
 
-The mixer switches are 4 um. Held on, each has about 450 ohm at tt and 760 ohm at ss_hot (the ac
-operating point of the run above). Under a 25% LO each 2 pF baseband capacitor is reached half the
-period, so its pole, 1/(2 pi 2 (Ron + Rout) 2 pF) with the follower's 28 ohm, is 51 MHz at ss_hot,
+The mixer switches are 4 um. Held on, each has about 450 ohm at tt and 760 ohm at ss_hot (the
+datasheet's operating points, from the ac bench of the run above). Under a 25% LO each 2 pF baseband
+capacitor is reached half the period, so its pole, 1/(2 pi 2 (Ron + Rout) 2 pF) with the follower's
+27 ohm, is 51 MHz at ss_hot,
 over twice a 20 MHz baseband channel. A wider switch would only load the followers more. The followers
 are sized for an I and a Q switch conducting together on each output, which is what a 50% quadrature
 LO presents. A non-overlapping 25% LO loads each output with one switch at a time and

@@ -26,18 +26,19 @@ Gain is v(out_p, out_n) at the mixer load over the voltage at the pin RFIN, ahea
 | pin | kind | use |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal |
-| rf_in | RF input | from the pad; its DC is about 0.27 V at tt, so the source must be AC-coupled |
+| rf_in | RF input | from the pad; it sits at the DC of the operating points table, so the source must be AC-coupled |
 | hi_gain | static CMOS | 1 selects the high range, 0 the low range |
 | lo_ip, lo_in, lo_qp, lo_qn | mixer gates | LO drive; the figures below hold lo_ip and lo_qp at vdd and the others at 0 |
-| out_p, out_n | RF output | the mixer's RF terminals, where gain is taken; DC 0.25 V (ss_cold) to 0.42 V (ff_cold), 0.39 V at tt |
+| out_p, out_n | RF output | the mixer's RF terminals, where gain is taken; DC in the operating points table |
 | bb_ip, bb_in, bb_qp, bb_qn | baseband | the mixer's 2 pF capacitor nodes |
 
-The mixer switches are 4 um. Held on, each has about 450 ohm at tt and 760 ohm at ss_hot. Under a 25%
-LO each baseband capacitor is reached half the period, so its pole is 1/(2 pi 2 (Ron + Rout) 2 pF) with
-the follower's 28 ohm, 51 MHz at ss_hot: over twice a 20 MHz baseband channel, which is the receiver
-need the size is chosen for. A wider switch would only load the followers more. Held on, the switches
-give about 1.4% of the output noise at 2.5 GHz at ss_hot. The resistances and output DC are read from
-the ac bench's operating point in the run behind the performance table.
+The mixer switches are 4 um. Their on-resistance Ron and the follower's output resistance Rout at each
+corner are in the operating points table, from the ac bench of the run behind the performance table.
+Under a 25% LO each baseband capacitor is reached half the period, so its pole is
+1/(2 pi 2 (Ron + Rout) 2 pF), about 51 MHz at ss_hot, where Ron is highest: over twice a 20 MHz
+baseband channel, which is the receiver need the size is chosen for. A wider switch would only load the
+followers more. Held on, the switches give about 1.4% of the output noise at 2.5 GHz at ss_hot (a
+scratch noise run of the redesign, not kept).
 
 ## Operating conditions
 
@@ -71,6 +72,20 @@ The receiver designer sets the following around the IP:
 ### Operating points by corner
 
 <!-- operating points: written by make datasheet (scripts/datasheet.tcl); do not edit -->
+
+| corner | supply | temperature | rf_in DC | out_p, out_n DC | mixer switch on | follower output | settling, high to low range | settling, low to high range |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 V | 27 C | 0.265 V | 0.386 V | 454 ohm | 19.0 ohm | 582 ns | 658 ns |
+| ss_cold | 1.08 V | -40 C | 0.180 V | 0.252 V | 515 ohm | 21.4 ohm | 576 ns | 616 ns |
+| ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 757 ohm | 26.9 ohm | 685 ns | 788 ns |
+| ff_cold | 1.32 V | -40 C | 0.299 V | 0.424 V | 295 ohm | 12.8 ohm | 447 ns | 502 ns |
+| ff_hot | 1.08 V | 85 C | 0.291 V | 0.405 V | 650 ohm | 18.7 ohm | 443 ns | 545 ns |
+
+Written by scripts/datasheet.tcl from build/signoff/lombal. The DC levels and resistances are the high
+range's operating point in the ac bench: the on-resistance of one held-on mixer switch and the output
+resistance of one follower, 1/(gm + gds). Settling is the time from the range pin's edge until out_p and
+out_n are both back within 5 mV of their operating point, from the function bench with the tone off.
+
 <!-- end of operating points -->
 
 ## Performance
@@ -104,31 +119,34 @@ specification's.
 | startup_10ns | 0.95 to 1.05 | 1.00 | 1.00 | ss_cold | core extracted | met |
 | startup_10us | 0.95 to 1.05 | 1.00 | 1.00 | ff_hot | core extracted | met |
 | power_high | at most 25 mW | 24.18 mW | 24.18 mW | tt | core extracted | met |
-| iip3_high | at least -12 dBm | 5.57 dBm | -1.29 dBm | ff_hot | model | met |
-| model_gain | at most 1 dB | 0.16 dB | 0.24 dB | ss_hot | model | met |
+| iip3_high | at least -12 dBm | 4.04 dBm | -1.08 dBm | ff_hot | model | met |
+| model_gain | at most 1 dB | 0.00 dB | 0.02 dB | ff_hot | model | met |
 | nf_1ghz | at most 3.2 dB | 3.10 dB | 3.10 dB | tt | core extracted | met, stretch |
-| iip2_high | at least 25 dBm |  | 12.47 dBm | tt sample 6 | model | missed, stretch, gates nothing |
+| iip2_high | at least 25 dBm |  | 13.68 dBm | tt sample 16 | model | missed, stretch, gates nothing |
 | mixer_load | at least 2 | 2.00 | 2.00 | tt | core extracted | met |
+| model_gain_high | at least 14 dB | 16.55 dB | 14.49 dB | ss_hot | model | met |
 | startup_dead | 0.95 to 1.05 | 1.01 | 1.02 | ss_hot | core extracted | met |
 
 Written by scripts/datasheet.tcl from build/signoff/lombal, a run of signoff 1.6c with the verdict PASS.
 Every figure is rounded to two decimals. The tt column gives the value at tt without mismatch, so it is
 blank for a row judged on mismatch samples alone. Worst, where and status are as signoff judged the row.
-The rows mixer_load and startup_dead are the project's own, beyond the specification.
+The rows mixer_load, model_gain_high and startup_dead are the project's own, beyond the specification.
 
 <!-- end of performance table -->
 
-nf_high holds with 0.006 dB to spare at ss_hot and balance_amplitude with 0.03 dB at ff_hot. The
-transistor two-tone of `make twotone` and the model's agreement with it were not rerun on this
-revision; doc/model.md gives the figures of the previous circuit.
+nf_high holds with 0.006 dB to spare at ss_hot and balance_amplitude with 0.03 dB at ff_hot. iip3_high
+is a model figure. The transistor two-tone of `make twotone` gives 4.77 dBm at tt on this revision against
+the model's 4.04 dBm, and the same bench at the other corners puts the model 0.43 to 0.50 dB from the
+transistors, -1.56 dBm on the transistors at ff_hot (doc/model.md).
 
 The drawn core measures 29,825 um2 and passes DRC and LVS in `signoff run signoff/lombal_core.toml`.
 
 ## Plots
 
-The plots are made by `make plots` from ac, noise and sparam runs at all five corners on the extracted
-core (scripts/plots.tcl and scripts/plots.gp draw them with gnuplot, layout/picture.py draws the layout
-with KLayout from the GDS). Each plot shows tt and the worst corner of its row in that run.
+The plots are drawn by `make datasheet` (or `make plots`) from the ac, noise and sparam data that the
+sign-off run behind the performance table leaves at all five corners on the extracted core
+(scripts/plots.tcl and scripts/plots.gp draw them with gnuplot, layout/picture.py draws the layout with
+KLayout from the GDS). Each plot shows tt and the worst corner of its row in that run.
 
 ![Differential gain in both ranges at tt and ss_hot](plots/gain.png)
 

@@ -246,3 +246,24 @@ row, the vss pin under the array, rf_in straight into the CG columns). nf_high a
 0.006 dB of margin on the capacitance-only run, so the capacitance that such a redraw adds has to
 be paid for in the circuit first. The figures of the final core are in doc/crossings.md, and the
 item stands in signoff/pending.
+
+# Model and datasheet
+
+## Model IIP3 above the transistors
+On the redesigned circuit with the wire loads in the block benches, the cascade of a core polynomial
+and a follower polynomial gave an IIP3 0.93 dB above the transistor two-tone at tt and 2.68 dB above at
+ff_cold (scratch `signoff sim` runs of the model bench and of the twotone bench at five corners). The
+follower bench drove the followers through 500 ohm at the levels the core reached, not from the core's
+own output, so its polynomial did not hold in the chain. The bench now fits one polynomial a branch on
+the tones at out_p and out_n of the chain deck, which is 0.46 to 0.73 dB from the transistors at the five
+corners. The follower fault then left iip3_high 0.73 dB over its limit at ss_cold, so it is caught by the
+project's row model_gain_high, which the same model misses at every corner (doc/model.md).
+
+## Range-switch settling beyond the function bench's window
+The function bench reads the low range 210 ns after the range pin falls. The outputs are then still
+about 60 mV above their operating point at tt and the low-range gain 0.35 dB above its settled value
+(a scratch transient of the function deck at tt, set beside the ac bench's low-range gain at 1 GHz).
+When the load segments short, the follower gates step with out_cg and out_cs, and the step reaches the
+shared vb_sf node through the two gate-feed resistors, which recovers with a time constant of about
+140 ns. Not fixed: the function rows judge the high range only. The function bench now times the return
+of both outputs to within 5 mV after each edge, and the datasheet gives it per corner.

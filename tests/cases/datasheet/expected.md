@@ -28,15 +28,16 @@ The noise figure was not rerun.
 
 <!-- operating points: written by make datasheet (scripts/datasheet.tcl); do not edit -->
 
-| corner | supply | temperature | rf_in DC | out_p, out_n DC | settling, high to low range | settling, low to high range |
-|---|---|---|---|---|---|---|
-| tt | 1.2 V | 27 C | 0.265 V | 0.386 V | 582 ns | 658 ns |
-| ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 612 ns | 701 ns |
-| ff_hot | 1.08 V | 85 C | 0.291 V | 0.405, 0.401 V | 540 ns | 611 ns |
+| corner | supply | temperature | rf_in DC | out_p, out_n DC | mixer switch on | follower output | settling, high to low range | settling, low to high range |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 V | 27 C | 0.265 V | 0.386 V | 454 ohm | 19.0 ohm | 582 ns | 658 ns |
+| ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 757 ohm | 26.9 ohm | 612 ns | 701 ns |
+| ff_hot | 1.08 V | 85 C | 0.291 V | 0.405, 0.401 V | 380 ohm | 17.5 ohm | 540 ns | 611 ns |
 
-Written by scripts/datasheet.tcl from run. The DC levels are the high range's operating point in the ac
-bench. Settling is the time from the range pin's edge until out_p and out_n are both back within 5 mV of
-their operating point, from the function bench with the tone off.
+Written by scripts/datasheet.tcl from run. The DC levels and resistances are the high range's operating
+point in the ac bench: the on-resistance of one held-on mixer switch and the output resistance of one
+follower, 1/(gm + gds). Settling is the time from the range pin's edge until out_p and out_n are both
+back within 5 mV of their operating point, from the function bench with the tone off.
 
 <!-- end of operating points -->
 
