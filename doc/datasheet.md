@@ -177,7 +177,7 @@ isolated-well junctions), feeds rf_in through an AC-coupled
 source, and starts the beta-multiplier reference in its running state with
 `.nodeset v(X.xref.pg)={vdd-0.4} v(X.xref.nb)=0.4 v(X.xref.sx)={vdd}`, X being the instance name.
 `make example` does all of this for tests/cases/lombal_example.sch and prints its gain at 1 GHz
-(17.16 dB at tt on this revision, with the schematic core).
+(17.06 dB at tt in `make example` on this revision, with the schematic core).
 
 For system simulation, the Verilog-A model (doc/model.md) covers less than the IP. It has four pins
 (rfin, vss, out_p, out_n) against the symbol's 14. Its input is the pin RFIN ahead of the pad, with the pad
@@ -194,5 +194,8 @@ supply, bias, range pin or baseband nodes.
 - With the core's wire resistance extracted as well, gain and step fall 0.2 to 1 dB below the figures
   above, and gain_high misses at ss_hot (doc/crossings.md). CI extracts capacitance only.
 - Only the core is drawn. The model covers the high range alone.
+- The outputs take 0.44 to 0.79 us after a range change to return within 5 mV of their operating point
+  (operating points above), longer than the function bench waits before its low-range reading.
 
-Each of these stands in signoff/pending with its best figure, and doc/failures.md records the attempts.
+The first two stand in signoff/pending with their best figures. doc/failures.md records the attempts on
+them and the cause of the last.
