@@ -240,6 +240,15 @@ same tree's capacitance-only run, as gain_high and gain_step_min gaps in dB.
    and mid_cs cost 0.08 dB of gain and lifted nf_high at ss_hot to 4.510 dB on the
    capacitance-only run (`signoff sim signoff/lombal.toml noise --corner ss_hot` on that tree),
    so it was not kept.
+5. rf_in taken below the cascode on a bus between the vb_casc and vss buses, in place of the route
+   over the array and down its right side, with its column trunks tripled over the array and doubled
+   on Metal5 across the cascode (scratch copies of the layout script, `make rc` beside
+   `signoff sim signoff/lombal.toml ac` at tt, ff_hot and ss_hot). With a 2.5 um bus the gaps stayed
+   within 0.01 dB of attempt 4's tree and nf_high at ss_hot read 4.496 dB; with a 4 um bus the gain
+   gap fell by 0.04 to 0.06 dB and nf_high rose to 4.502 dB. The CG sources still saw 4.9 ohm to the
+   pin, so the route is not where the input's resistance sits: each unit reaches its trunk through four
+   Via2 cuts and each source stripe through one Via1 cut. Not kept. Moving the vss bus 3.9 um closer
+   to the cascode changed the gaps by 0.02 dB and broke DRC, and was not kept either.
 The 0.3 dB target is not met. What is left is spread over the vss return, the input route and
 the low-range paths, and closing it needs another floorplan (range switches against the resistor
 row, the vss pin under the array, rf_in straight into the CG columns). nf_high at ss_hot has
