@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require csv
 package provide lombal_meas 1.0
 
 namespace eval meas {
@@ -340,6 +341,95 @@ proc meas::step {high low} {
     lmap up [db $high] down [db $low] {
         expr {$up - $down}
     }
+}
+
+# SIGN-OFF FILES
+
+# The [[spec]] blocks of configuration files, given as path and text pairs in turn, as a dict from
+# row name to its name, figure, min, max, unit and stretch, with the file and line of its block.
+# Only single-line values are read, which is all that these keys take.
+proc meas::spec_rows {files} {
+    set rows [dict create]
+    foreach {path text} $files {
+        set blocks {}
+        set inside 0
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                set inside [expr {$line eq {[[spec]]}}]
+                if {$inside} {
+                    lappend blocks [dict create file $path line $number stretch 0 min "" max "" unit ""]
+                }
+                continue
+            }
+            if {!$inside || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                continue
+            }
+            if {$key ni {name figure min max unit stretch}} {
+                continue
+            }
+            if {[regexp {^"((?:[^"\\]|\\.)*)"} $value -> quoted]} {
+                set value $quoted
+            } else {
+                set value [string trim [lindex [split $value #] 0]]
+            }
+            if {$key in {min max} && ![finite $value]} {
+                error "$path line $number: $key = $value is not a number"
+            }
+            if {$key eq "stretch" && $value ni {true false}} {
+                error "$path line $number: stretch = $value is neither true nor false"
+            }
+            if {$key eq "stretch"} {
+                set value [expr {$value eq "true"}]
+            }
+            set block [lindex $blocks end]
+            dict set block $key $value
+            lset blocks end $block
+        }
+
+        foreach block $blocks {
+            set line [dict get $block line]
+            if {![dict exists $block name]} {
+                error "$path line $line: a \[\[spec\]\] block has no name"
+            }
+            set name [dict get $block name]
+            if {[dict exists $rows $name]} {
+                error "$path line $line: row $name is defined twice"
+            }
+            if {![dict exists $block figure]} {
+                error "$path line $line: row $name has no figure"
+            }
+            dict set rows $name $block
+        }
+    }
+    if {![dict size $rows]} {
+        error "no \[\[spec\]\] row in [join [dict keys $files] {, }]"
+    }
+    return $rows
+}
+
+# A run's values.csv, given as its path and text, as a dict from row to where to value and unit
+proc meas::run_values {path text} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: the header is '[lindex $lines 0]', expected row,where,value,unit,netlist"
+    }
+    set values [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+            error "$path line $number: expected 5 fields"
+        }
+        lassign $fields row where value unit
+        if {![finite $value]} {
+            error "$path line $number: '$value' is not a number"
+        }
+        dict set values $row $where [list $value $unit]
+    }
+    return $values
 }
 
 # SETTLING

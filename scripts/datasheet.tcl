@@ -1,6 +1,5 @@
 package require Tcl 8.6
 package require json
-package require csv
 package require struct::list
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -40,66 +39,13 @@ proc close_to {a b tolerance} {
 }
 
 # ROWS
-# The [[spec]] blocks of each file in turn. Only single-line values are read, which is all that the
-# keys below take.
 proc spec_rows {paths} {
-    set rows [dict create]
+    set files {}
     foreach path $paths {
-        set blocks {}
-        set inside 0
-        set number 0
-        foreach line [split [read_text $path] \n] {
-            incr number
-            set line [string trim $line]
-            if {[string match {\[*} $line]} {
-                set inside [expr {$line eq {[[spec]]}}]
-                if {$inside} {
-                    lappend blocks [dict create file $path line $number stretch 0 min "" max "" unit ""]
-                }
-                continue
-            }
-            if {!$inside || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-                continue
-            }
-            if {$key ni {name figure min max unit stretch}} {
-                continue
-            }
-            if {[regexp {^"((?:[^"\\]|\\.)*)"} $value -> text]} {
-                set value $text
-            } else {
-                set value [string trim [lindex [split $value #] 0]]
-            }
-            if {$key in {min max} && ![meas::finite $value]} {
-                fail "$path line $number: $key = $value is not a number"
-            }
-            if {$key eq "stretch" && $value ni {true false}} {
-                fail "$path line $number: stretch = $value is neither true nor false"
-            }
-            if {$key eq "stretch"} {
-                set value [expr {$value eq "true"}]
-            }
-            set block [lindex $blocks end]
-            dict set block $key $value
-            lset blocks end $block
-        }
-
-        foreach block $blocks {
-            set line [dict get $block line]
-            if {![dict exists $block name]} {
-                fail "$path line $line: a \[\[spec\]\] block has no name"
-            }
-            set name [dict get $block name]
-            if {[dict exists $rows $name]} {
-                fail "$path line $line: row $name is defined twice"
-            }
-            if {![dict exists $block figure]} {
-                fail "$path line $line: row $name has no figure"
-            }
-            dict set rows $name $block
-        }
+        lappend files $path [read_text $path]
     }
-    if {![dict size $rows]} {
-        fail "no \[\[spec\]\] row in [join $paths {, }]"
+    if {[catch {meas::spec_rows $files} rows]} {
+        fail $rows
     }
     return $rows
 }
@@ -181,22 +127,8 @@ proc parse_text {name row text} {
 
 # VALUES
 proc read_values {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        fail "$path: the header is '[lindex $lines 0]', expected row,where,value,unit,netlist"
-    }
-    set values [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
-            fail "$path line $number: expected 5 fields"
-        }
-        lassign $fields row where value unit
-        if {![meas::finite $value]} {
-            fail "$path line $number: '$value' is not a number"
-        }
-        dict set values $row $where [list $value $unit]
+    if {[catch {meas::run_values $path [read_text $path]} values]} {
+        fail $values
     }
     return $values
 }

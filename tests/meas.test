@@ -750,6 +750,36 @@ test post_balance-2.6 {absent column} -body {
     run balance [folder bal_column [list balance.txt [rename_column $balance out_n out_m]]]
 } -match glob -result {1 {} {post_balance: *balance.txt: no column out_n}}
 
+# SIGN-OFF FILES
+
+test meas-spec-1.1 {rows of two files, quoted and plain values, comments and other tables skipped} -body {
+    set rows [meas::spec_rows [list a.toml "\[\[spec\]\]\nname = \"gain\"\nfigure = \"ac.gain_db\"\nmin = 14 # dB\nunit = \"dB\"\n\[\[bench\]\]\nname = \"ac\"\nmin = 3" \
+        b.toml "\[\[spec\]\]\nname = \"nf\"\nfigure = \"noise.nf_db\"\nmax = 4.5\nstretch = true"]]
+    list [dict keys $rows] [dict get $rows gain min] [dict get $rows gain max] [dict get $rows gain unit] \
+        [dict get $rows nf max] [dict get $rows nf stretch] [dict get $rows nf file] [dict get $rows nf line]
+} -result {{gain nf} 14 {} dB 4.5 1 b.toml 1}
+
+test meas-spec-1.2 {a row defined in both files} -body {
+    meas::spec_rows [list a.toml "\[\[spec\]\]\nname = \"gain\"\nfigure = \"x\"" b.toml "\n\[\[spec\]\]\nname = \"gain\"\nfigure = \"y\""]
+} -returnCodes error -result {b.toml line 2: row gain is defined twice}
+
+test meas-spec-1.3 {a limit that is not a number} -body {
+    meas::spec_rows [list a.toml "\[\[spec\]\]\nname = \"gain\"\nfigure = \"x\"\nmin = 1e"]
+} -returnCodes error -result {a.toml line 4: min = 1e is not a number}
+
+test meas-values-1.1 {rows by where, with units} -body {
+    set values [meas::run_values v.csv "row,where,value,unit,netlist\ngain,ss_hot,14.5,dB,schematic\ngain,tt,16.5,dB,schematic\nk,tt,30,,schematic\n"]
+    list [dict get $values gain tt] [dict get $values gain ss_hot] [dict get $values k tt]
+} -result {{16.5 dB} {14.5 dB} {30 {}}}
+
+test meas-values-1.2 {a header of another file} -body {
+    meas::run_values v.csv "row,value\ngain,1"
+} -returnCodes error -result {v.csv: the header is 'row,value', expected row,where,value,unit,netlist}
+
+test meas-values-1.3 {a word in place of a value} -body {
+    meas::run_values v.csv "row,where,value,unit,netlist\ngain,tt,oops,dB,schematic"
+} -returnCodes error -result {v.csv line 2: 'oops' is not a number}
+
 # SETTLING
 
 test meas-settle-1.1 {edges of a pin that falls and rises, interpolated} -body {
