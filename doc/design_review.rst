@@ -191,7 +191,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R24
      - Each link between rsil units passed one Via2 cut at each end, about 18 ohm on a 27.5 ohm unit. With resistance extracted, gain_high fell from 13.42 to 10.13 dB and the step from 11.36 to 6.74 dB at tt.
      - fatal
-     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. The wiring still costs 0.18 to 0.80 dB of gain and 0.50 to 0.99 dB of step against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list.
+     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. out_cs is read at the R2a plate and the low-range current leaves the R2a and mid_cg plates through via arrays. The wiring still costs 0.24 to 0.86 dB of gain and 0.31 to 0.71 dB of step against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list; with resistance the step holds its limit at every corner.
      - ``make rc`` against the CI run (doc/crossings.md).
    * - R25
      - One 5 um replica device set vb_cs for all 16 CS units and gave about 85% of the amplitude-balance variance.
@@ -266,7 +266,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R39
      - Even with every lever of the plan, NF stays about 0.2 dB over 4.5 dB at ss_hot once the drawn core's penalty is added.
      - serious
-     - Closed on the extracted core: 4.494 dB at ss_hot, with 0.006 dB to spare (D1).
+     - Closed on the extracted core: 4.495 dB at ss_hot, with 0.005 dB to spare (D1).
      - ``nf_high`` at ss_hot on the extracted core.
    * - R40
      - 8 um switches with a follower output 0.15 V higher leave the switches under 0.2 V of overdrive at ss_hot.
@@ -295,7 +295,7 @@ they name another run.
    * - D1
      - With the drawing's wiring added, the plan's own figures miss gain_high (13.58 dB) and nf_high (4.68 dB) at ss_hot: the schematic leaves 0.57 dB of gain and 0.23 dB of NF margin, and the wiring costs about 1 dB and 0.4 dB.
      - fatal
-     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.49 dB and nf_high 4.494 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
+     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.49 dB and nf_high 4.495 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
      - ``ac`` and ``noise`` at ss_hot on the extracted core; ``signoff extract``.
    * - D2
      - out_cg and out_cs differ in time constant by a factor of two (128 and 63 ps at ss_hot), so the branches part by about 17 degrees at 1 GHz and the CG noise cancels less at 2.5 GHz.
@@ -315,7 +315,7 @@ they name another run.
    * - D5
      - About half of the low-range load is PMOS channel, which does not track rsil, so the step moves with every ohm of wiring and every corner.
      - serious
-     - Partly. Trims of 0.8 pF flatten the step over frequency and it holds 10.48 to 12.02 dB at the corners, but it misses at the two slow-device, low-resistor crossings and loses 0.5 to 1 dB to wiring resistance (pending list).
+     - Partly. Trims of 0.8 pF flatten the step over frequency and it holds 10.48 to 12.02 dB at the corners, but it misses at the two slow-device, low-resistor crossings and loses 0.3 to 0.7 dB to wiring resistance (pending list).
      - step rows; ``make crossings``; ``make rc``.
    * - D6
      - The PMOS sources on out_cs sit in triode, with Vsd about 0.3 V against a Vdsat near 0.4 V.

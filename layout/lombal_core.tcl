@@ -732,6 +732,17 @@ foreach net {mid_cg mid_cs} {
     }
 }
 
+# The mid_cs heads of the R2a units carry the whole low-range load current. Under their plate a via
+# array joins Metal1 to Metal4, which drops to the mid bus as wide as the plate: a stack of a few cuts
+# at one end of the plate was most of the low-range wiring.
+set i [expr {$r1_units + 1}]
+set j $i
+while {$head([expr {$j + 1}],-1) eq "mid_cs"} {incr j}
+set r2a_x1 [expr {[site_x $i] - 0.98}]
+set r2a_x2 [expr {[site_x $j] + 0.98}]
+landing $r2a_x1 [expr {$row_y - $row_plates_out + 0.05}] $r2a_x2 [expr {$row_y - $head_in - 0.6}] 1 4
+rect metal4 $r2a_x1 [expr {$mid_bus_y - $mid_w(mid_cs) / 2.0}] $r2a_x2 [expr {$row_y - $head_in - 0.6}]
+
 set sw_x(mid_cg) [expr {[lindex $mid_xs(mid_cg) 0] - $sw1_nf * 0.255 - 2.0}]
 # XMSW2 stays centred on the mid_cs plates, whose first tap sits at its right end.
 set sw_x(mid_cs) [expr {([tcl::mathfunc::min {*}$mid_xs(mid_cs)] + [tcl::mathfunc::max {*}$mid_xs(mid_cs)] - $res_pitch) / 2.0}]
@@ -767,10 +778,19 @@ foreach {name net w nf current} [list sw1 mid_cg $sw1_w $sw1_nf $i_r1 sw2 mid_cs
         lappend sources [list $x 1.5]
         set rail_right(-1) [expr {max($rail_right(-1), $x)}]
     }
+    set sw_sources($name) [lmap item $sources {lindex $item 0}]
     # The gate leg runs down and the drain legs up, so the gate keeps clear of the sources only.
     set sw_gate_x($name) [free_x $x0 [expr {$x0 - $reach}] [expr {$x0 + $reach}] $sources]
     riser $sw_gate_x($name) $gate $hi_buf_y 4 0.4
 }
+# The same under the mid_cg plate, which carries the low-range current of R1a, clear of the
+# XMSW1 source stacks under the rail
+set i [expr {$r1b_units}]
+set mcg_x1 [expr {max([site_x $i] - 0.98, [tcl::mathfunc::max {*}$sw_sources(sw1)] + 1.6)}]
+set mcg_x2 [expr {[site_x [expr {$i + 1}]] + 0.98}]
+landing $mcg_x1 [expr {$row_y - $row_plates_out + 0.05}] $mcg_x2 [expr {$row_y - $head_in - 0.6}] 1 4
+rect metal4 $mcg_x1 [expr {$mid_bus_y - $mid_w(mid_cg) / 2.0}] $mcg_x2 [expr {$row_y - $head_in - 0.6}]
+
 set sw_left [expr {$sw_x(mid_cg) - $sw1_nf * 0.255 - 0.7}]
 
 # INVERTERS
@@ -944,10 +964,8 @@ set spine_turn $sw_y
 wire metal5 $spine_w $spine_x $rail_y(1) $spine_x $spine_turn
 vstack $spine_x $spine_turn 5 6 $i_r2s
 
-# Metal4 under the spine above the control lines, and TopMetal1 over it up to below the lower
-# rail, both with via arrays, because the spine is in series with the low-range load.
+# TopMetal1 over the spine up to below the lower rail, with a via array.
 set h [expr {$spine_w / 2.0}]
-landing [expr {$spine_x - $h}] [expr {$hi_buf_y + 1.0}] [expr {$spine_x + $h}] $rail_y(1) 4 5
 landing [expr {$spine_x - $h}] $spine_turn [expr {$spine_x + $h}] [expr {$rail_y(-1) - $low_rail_w / 2.0 - 1.64 - 0.35}] 5 6
 wire metal6 1.64 $spine_x $spine_turn $spine_x $drain_y
 set nearest [lindex $drain_xs 0]
@@ -1109,7 +1127,9 @@ edge_pin vb_casc metal6 1.64 bottom [expr {$cdcasc_x - 8.0}] [expr {$cdcasc_y - 
 edge_pin vb_rel metal6 1.64 top $crel_x [expr {$crel_y + $crel_half - 2.0}]
 edge_pin hi_gain metal2 0.6 left $gate_join $hi_gain_x
 edge_pin out_cg metal6 1.64 left $ct1_y $ct1_x
-edge_pin out_cs metal6 1.64 right $ct2_y [expr {$ct2_x + $ct_half - 2.0}]
+# out_cs is read at the R2a plate, on the XMPR route up to the top edge: the spine from the cascode to
+# the plate carries the signal current of a current source, so its resistance stays out of the load.
+edge_pin out_cs metal6 1.64 top $exit_x $route_y
 
 select top cell
 gds write lombal_core.gds

@@ -42,10 +42,10 @@ the plots, from build/signoff/lombal after that run, and `make check` fails when
 and the run differ (`make datasheet-check`). Every row is met, and the stretch row iip2_high is missed
 and gates nothing.
 
-The margins on nf_high (0.006 dB at ss_hot) and balance_amplitude (0.03 dB at ff_hot) are small, and
+The margins on nf_high (0.005 dB at ss_hot) and balance_amplitude (0.02 dB at ff_hot) are small, and
 the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the LO drive are not free. Both
 configurations end in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
-signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 786 fF of extracted wiring,
+signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 789 fF of extracted wiring,
 and the locked step row on the extracted core. The three planted faults are caught: the start-up
 injector removed (startup_dead misses at every corner), the follower gate feed wired to vb_sink in
 place of vb_sf (the model fitted on that circuit misses the own row model_gain_high at every corner), and one CS drain strap left off in
@@ -67,15 +67,19 @@ linked on the Metal1 of their heads, with R1a and R2a side by side at the row ce
 via on a current path is sized for the largest corner current by the current-density rules of the
 kit's process specification, and every change of layer uses a via array; the currents and limits sit
 in the parameter block at the top of the script with the unit sizes. The load current of R2 comes
-straight down onto the cascode drains, and the vss return is doubled on Metal5 over the array. Every
-pin is on the block edge. `signoff extract signoff/lombal_core.toml lombal_core` gives 33 fF of
-wiring on out_cg, 89 fF on out_cs, 129 fF on g_cs, 153 fF on d_cs and 62 fF on rf_in. Magic writes the
+straight down onto the cascode drains, and out_cs is read at the R2a plate, on the XMPR route to the
+top edge, so that the spine carries only the cascode's signal current. The low-range current leaves
+the R2a and mid_cg plates through via arrays from Metal1 to Metal4, and the vss return is doubled on
+Metal5 over the array. Every pin is on the block edge. The core's extraction in `signoff run
+signoff/lombal_core.toml` gives 33 fF of wiring on out_cg, 90 fF on out_cs, 129 fF on g_cs, 153 fF on
+d_cs and 62 fF on rf_in. Magic writes the
 rppd without its EXTBlock layer, so layout/extblock.py adds it to the GDS with KLayout.
 
 `make rc` extracts the core with wire resistance as well and runs the ac bench at the five corners
 (aids/lombal_rc.toml, outside CI). Its figures sit beside the capacitance-only ones in
-doc/crossings.md. The wiring resistance still costs more than the 0.3 dB we allow, mostly in the vss
-return of the CS units and in the low-range current path, and stays on the pending list.
+doc/crossings.md. With resistance every step holds its 10 dB limit, but the wiring still costs more
+than the 0.3 dB we allow against the capacitance-only run, mostly in the source contacts and cuts of
+the array units, the input route and the range switches' contacts, and stays on the pending list.
 
 ## Set-up
 

@@ -249,12 +249,37 @@ same tree's capacitance-only run, as gain_high and gain_step_min gaps in dB.
    pin, so the route is not where the input's resistance sits: each unit reaches its trunk through four
    Via2 cuts and each source stripe through one Via1 cut. Not kept. Moving the vss bus 3.9 um closer
    to the cascode changed the gaps by 0.02 dB and broke DRC, and was not kept either.
-The 0.3 dB target is not met. What is left is spread over the vss return, the input route and
-the low-range paths, and closing it needs another floorplan (range switches against the resistor
-row, the vss pin under the array, rf_in straight into the CG columns). nf_high at ss_hot has
-0.006 dB of margin on the capacitance-only run, so the capacitance that such a redraw adds has to
-be paid for in the circuit first. The figures of the final core are in doc/crossings.md, and the
-item stands in signoff/pending.
+6. Wire and via resistances taken from the kit's Magic extraction rules (9 ohm a Via1 to Via4 cut,
+   17 ohm a diffusion contact, 2.2 ohm a TopVia1 cut) and solved per path on the `make rc` netlist
+   (scratch scripts that are not kept) showed that the low-range current of R2a crossed a stack of
+   about 17 cuts a level from the heads' Metal1 plate to Metal4 (1.5 ohm), and that out_cs was read
+   at the cascode end of the spine, so the spine was part of the load in both ranges. Kept: out_cs
+   leaves on the XMPR route at the top edge, so it is read at the R2a plate and the spine carries only
+   the cascode's signal current; a Metal1 to Metal4 via array under the whole R2a and mid_cg plates,
+   dropping to the mid buses on Metal4 as wide as the plates; the Metal4 under the spine removed.
+   The step gap fell by 0.16 to 0.27 dB at every corner (`make rc` beside `signoff run
+   signoff/lombal.toml` of this revision, doc/crossings.md), and with resistance the step now holds
+   its 10 dB limit at all five corners. The gain gap grew by 0.03 to 0.07 dB, because the spine no
+   longer adds to the load. nf_high at ss_hot went from 4.4940 to 4.4951 dB. Tried in scratch copies
+   of the layout script and not kept: out_cg read at its load as well, on a TopMetal2 line to the left
+   edge (4.6 fF more on out_cg cost 0.05 dB of gain and took nf_high to 4.4997 dB at ss_hot, for no
+   gain in the step); TopMetal2 over the lower supply rail with a TopVia2 array (0.01 dB of step,
+   0.0007 dB of NF); TopMetal1 plates over the array on TopVia1 arrays along the Metal5 vss trunks,
+   joined by TopMetal2 to the vss pin plate (the CS sources' resistance to the pin fell from 0.51 to
+   0.42 ohm, but the plates' capacitance on g_cs, d_cs and the trunks cost 0.05 dB of gain on the
+   capacitance-only run, took nf_high to 4.507 dB, and left the resistance run's gain unchanged).
+   Zeroing the wire resistors of vss, rf_in, vb_cg, g_cs and d_cs together in the ff_hot run brings its
+   gain to within 0.01 dB of the capacitance-only run, and of mid_cs, vdd and mid_cg together brings the
+   ff_cold step 0.18 dB above it (scratch copies of the run's netlist).
+The 0.3 dB target is not met. What is left of the gain gap sits in the CS units' source contacts and
+their single Via1 cut a stripe with the four Via2 cuts a unit onto the vss trunk (about 0.3 of the
+0.51 ohm to the pin, counted from the cuts and the extraction rules), in the same parts of the CG units and the input route (4.3 ohm to the pin), and
+in the vb_cg, g_cs and d_cs wiring. The step gap sits in the range switches' stripe contacts and
+risers, the supply rail, and the rsil heads: with postsim set the kit's model drops 2.25 ohm an end,
+while Magic extracts about 2.6 ohm a head in a link and up to 3.5 ohm from an R2a head to its plate. Closing it needs the array units redrawn with
+more contacts and cuts on the source side, which adds capacitance to g_cs and rf_in, where nf_high at
+ss_hot has 0.005 dB of margin on the capacitance-only run. The figures of the final core are in
+doc/crossings.md, and the item stands in signoff/pending.
 
 # Model and datasheet
 

@@ -66,18 +66,18 @@ These are model figures, each from the model bench's log at its corner (build/si
 
 | corner | iip3_high | model gain at 1 GHz | transistor gain at 1 GHz | gain_error | largest difference, 0.4 to 2.5 GHz | model_gain_high | k3, p and n |
 |---|---|---|---|---|---|---|---|
-| tt | 4.04 dBm | 17.04 dB | 17.04 dB | 0.000 dB | 0.018 dB at 0.45 GHz | 16.55 dB | -2.19, -0.15 1/V^2 |
-| ss_cold | 1.30 dBm | 15.70 dB | 15.69 dB | 0.019 dB | 0.023 dB at 0.70 GHz | 15.12 dB | -3.91, -0.79 1/V^2 |
-| ss_hot | -0.14 dBm | 15.98 dB | 15.97 dB | 0.006 dB | 0.019 dB at 0.55 GHz | 14.49 dB | -5.28, -1.38 1/V^2 |
-| ff_cold | 7.61 dBm | 17.85 dB | 17.84 dB | 0.008 dB | 0.031 dB at 0.55 GHz | 17.84 dB | -1.00, 0.06 1/V^2 |
-| ff_hot | -1.08 dBm | 16.78 dB | 16.76 dB | 0.021 dB | 0.028 dB at 0.70 GHz | 16.49 dB | -3.25, -2.30 1/V^2 |
+| tt | 4.06 dBm | 17.04 dB | 17.04 dB | 0.000 dB | 0.018 dB at 0.45 GHz | 16.54 dB | -2.19, -0.15 1/V^2 |
+| ss_cold | 1.31 dBm | 15.70 dB | 15.68 dB | 0.019 dB | 0.023 dB at 0.70 GHz | 15.11 dB | -3.92, -0.78 1/V^2 |
+| ss_hot | -0.15 dBm | 15.98 dB | 15.97 dB | 0.006 dB | 0.019 dB at 0.55 GHz | 14.48 dB | -5.30, -1.38 1/V^2 |
+| ff_cold | 7.59 dBm | 17.85 dB | 17.84 dB | 0.008 dB | 0.031 dB at 0.55 GHz | 17.84 dB | -1.00, 0.06 1/V^2 |
+| ff_hot | -1.08 dBm | 16.78 dB | 16.76 dB | 0.020 dB | 0.028 dB at 0.70 GHz | 16.48 dB | -3.26, -2.30 1/V^2 |
 
 iip3_high (at least -12 dBm), model_gain (at most 1 dB) and the project's own row model_gain_high (the
 model's lowest gain over the band, at least 14 dB as gain_high) hold at every corner. With the top-level
 wire loads in the chain deck the model is within 0.031 dB of the transistors everywhere from 0.4 to
 2.5 GHz, where it was 0.39 to 0.55 dB high near 2.4 GHz without them. The stretch row iip2_high (at
 least 25 dBm over the mismatch run) is missed at tt (the worst sample is in the performance table of the
-datasheet): the nominal second-order terms of the two branches differ (k2 -1.94 and -1.42 1/V at tt), so
+datasheet): the nominal second-order terms of the two branches differ (k2 -1.95 and -1.42 1/V at tt), so
 the differential output keeps an IM2 product without any mismatch.
 
 When a cubic over a quartic puts a pole right of the axis, or the input admittance turns active far out
@@ -88,21 +88,22 @@ cubic.
 ## Check against the transistors
 
 `make twotone` runs benches/twotone.sp, the whole circuit at tt with the extracted core, two tones at
-2.40 and 2.41 GHz and -30 dBm each, over the same 100 ns window (about 6 min). It was run on this
-revision at tt, and the same bench was run at the other four corners with `signoff sim
-aids/lombal_aids.toml twotone --corner ...` into a scratch folder.
+2.40 and 2.41 GHz and -30 dBm each, over the same 100 ns window (about 6 min). On this
+revision the bench was run at all five corners with `signoff sim aids/lombal_aids.toml twotone
+--corner ...` into a scratch folder, which at tt is the command of `make twotone`.
 
 | corner | transistors | model | model less transistors |
 |---|---|---|---|
-| tt | 4.77 dBm | 4.04 dBm | -0.73 dB |
-| ss_cold | 0.84 dBm | 1.30 dBm | 0.46 dB |
-| ss_hot | 0.36 dBm | -0.14 dBm | -0.50 dB |
-| ff_cold | 7.18 dBm | 7.61 dBm | 0.43 dB |
-| ff_hot | -1.56 dBm | -1.08 dBm | 0.48 dB |
+| tt | 4.78 dBm | 4.06 dBm | -0.72 dB |
+| ss_cold | 0.84 dBm | 1.31 dBm | 0.47 dB |
+| ss_hot | 0.36 dBm | -0.15 dBm | -0.51 dB |
+| ff_cold | 7.19 dBm | 7.59 dBm | 0.40 dB |
+| ff_hot | -1.55 dBm | -1.08 dBm | 0.47 dB |
 
 The worst corner of the row, ff_hot, is the same for the model and the transistors, and the transistors
-hold iip3_high there with 10.4 dB to spare. We took the tt difference apart with scratch runs on this
-revision:
+hold iip3_high there with 10.5 dB to spare. We took the tt difference apart with scratch runs on the
+revision before the core's last rewiring (commit bf7d7d2), where it was -0.73 dB; the rewiring, which
+reads out_cs at its load and widens the low-range paths, moved it by 0.01 dB:
 
 - Gain. The model's two-tone fundamental is 51.38 mV against the transistors' 51.40 mV, 0.003 dB apart,
   so no part of the difference comes from the gain. The 0.64 dB excess found at review came from the
