@@ -269,7 +269,9 @@ same tree's capacitance-only run, as gain_high and gain_step_min gaps in dB.
    0.42 ohm, but the plates' capacitance on g_cs, d_cs and the trunks cost 0.05 dB of gain on the
    capacitance-only run, took nf_high to 4.507 dB, and left the resistance run's gain unchanged); the
    vss and d_cs trunks of the columns of CS units alone widened into those columns' spare room, for
-   more Via2 cuts onto each unit (the gain gap 0.02 to 0.04 dB smaller, nf_high 4.4974 dB at ss_hot).
+   more Via2 cuts onto each unit (the gain gap 0.02 to 0.04 dB smaller, nf_high 4.4974 dB at ss_hot);
+   TopMetal1 and TopMetal2 over the rf_in bus and TopMetal2 down its line, on via arrays (both runs'
+   gain rose by 0.02 dB through the pad, the gaps did not move, and nf_high reached 4.508 dB).
    Zeroing the wire resistors of vss, rf_in, vb_cg, g_cs and d_cs together in the ff_hot run brings its
    gain to within 0.01 dB of the capacitance-only run, and of mid_cs, vdd and mid_cg together brings the
    ff_cold step 0.18 dB above it (scratch copies of the run's netlist).
