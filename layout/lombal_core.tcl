@@ -738,10 +738,13 @@ foreach net {mid_cg mid_cs} {
 set i [expr {$r1_units + 1}]
 set j $i
 while {$head([expr {$j + 1}],-1) eq "mid_cs"} {incr j}
-set r2a_x1 [expr {[site_x $i] - 0.98}]
-set r2a_x2 [expr {[site_x $j] + 0.98}]
-landing $r2a_x1 [expr {$row_y - $row_plates_out + 0.05}] $r2a_x2 [expr {$row_y - $head_in - 0.6}] 1 4
-rect metal4 $r2a_x1 [expr {$mid_bus_y - $mid_w(mid_cs) / 2.0}] $r2a_x2 [expr {$row_y - $head_in - 0.6}]
+proc plate_drop {x1 x2 net} {
+    global row_y row_plates_out head_in mid_bus_y mid_w
+    set top [expr {$row_y - $head_in - 0.6}]   ;# clear of the cuts in the rsil heads
+    landing $x1 [expr {$row_y - $row_plates_out + 0.05}] $x2 $top 1 4
+    rect metal4 $x1 [expr {$mid_bus_y - $mid_w($net) / 2.0}] $x2 $top
+}
+plate_drop [expr {[site_x $i] - 0.98}] [expr {[site_x $j] + 0.98}] mid_cs
 
 set sw_x(mid_cg) [expr {[lindex $mid_xs(mid_cg) 0] - $sw1_nf * 0.255 - 2.0}]
 # XMSW2 stays centred on the mid_cs plates, whose first tap sits at its right end.
@@ -786,10 +789,8 @@ foreach {name net w nf current} [list sw1 mid_cg $sw1_w $sw1_nf $i_r1 sw2 mid_cs
 # The same under the mid_cg plate, which carries the low-range current of R1a, clear of the
 # XMSW1 source stacks under the rail
 set i [expr {$r1b_units}]
-set mcg_x1 [expr {max([site_x $i] - 0.98, [tcl::mathfunc::max {*}$sw_sources(sw1)] + 1.6)}]
-set mcg_x2 [expr {[site_x [expr {$i + 1}]] + 0.98}]
-landing $mcg_x1 [expr {$row_y - $row_plates_out + 0.05}] $mcg_x2 [expr {$row_y - $head_in - 0.6}] 1 4
-rect metal4 $mcg_x1 [expr {$mid_bus_y - $mid_w(mid_cg) / 2.0}] $mcg_x2 [expr {$row_y - $head_in - 0.6}]
+plate_drop [expr {max([site_x $i] - 0.98, [tcl::mathfunc::max {*}$sw_sources(sw1)] + 1.6)}] \
+    [expr {[site_x [expr {$i + 1}]] + 0.98}] mid_cg
 
 set sw_left [expr {$sw_x(mid_cg) - $sw1_nf * 0.255 - 0.7}]
 

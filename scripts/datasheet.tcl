@@ -23,12 +23,8 @@ proc read_text {path} {
     if {![file isfile $path]} {
         fail "$path not found"
     }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "$path: $message"
+    if {[catch {meas::contents $path} text]} {
+        fail "$path: $text"
     }
     return $text
 }
@@ -288,10 +284,10 @@ proc conditions_lines {run spec_files} {
         set log [file join $run spec ac $corner run.log]
         set levels [run_lines $log {^(?:dc|op) (\S+) (\S+)$}]
         set settling [run_lines [file join $run spec function $corner post.log] {^(range_settle_\w+_ns) = (\S+)$}]
-        foreach {source names} [list $log {rf_in out_p out_n ron_switch rout_follower} function/$corner/post.log \
-                {range_settle_fall_ns range_settle_rise_ns}] {
+        foreach {source found names} [list $log $levels {rf_in out_p out_n ron_switch rout_follower} \
+                function/$corner/post.log $settling {range_settle_fall_ns range_settle_rise_ns}] {
             foreach name $names {
-                if {![dict exists $levels $name] && ![dict exists $settling $name]} {
+                if {![dict exists $found $name]} {
                     fail "$source gives no $name"
                 }
             }

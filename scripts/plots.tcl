@@ -27,9 +27,9 @@ proc read_text {path} {
     if {![file isfile $path]} {
         fail "$path not found"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    if {[catch {meas::contents $path} text]} {
+        fail "$path: $text"
+    }
     return $text
 }
 
