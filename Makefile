@@ -67,12 +67,12 @@ crossings: netlist layout
 	signoff sim aids/lombal_crossings.toml ac sparam noise startup --corner $(CROSSINGS) --samples 0 -j 4
 
 # WIRE RESISTANCE
-# The ac bench with the core's wire resistance extracted, to set beside signoff/lombal.toml, which
-# extracts capacitance only. signoff sim exits 1 whenever a row misses, as the pending rows do, so
-# that status is let through.
+# The ac and noise benches with the core's wire resistance extracted, to set beside
+# signoff/lombal.toml, which extracts capacitance only. signoff sim exits 1 whenever a row misses, as
+# the pending rows do, so that status is let through.
 .PHONY: rc
 rc: netlist layout
-	signoff sim aids/lombal_rc.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/signoff/lombal_rc || test $$? -eq 1
+	signoff sim aids/lombal_rc.toml ac noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/signoff/lombal_rc || test $$? -eq 1
 
 # TWO TONES ON THE TRANSISTORS
 # The whole circuit at tt, about 5 minutes; doc/model.md keeps its IIP3 beside the model's.

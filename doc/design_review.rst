@@ -191,8 +191,8 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R24
      - Each link between rsil units passed one Via2 cut at each end, about 18 ohm on a 27.5 ohm unit. With resistance extracted, gain_high fell from 13.42 to 10.13 dB and the step from 11.36 to 6.74 dB at tt.
      - fatal
-     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. out_cs is read at the R2a plate and the low-range current leaves the R2a and mid_cg plates through via arrays. The wiring still costs 0.24 to 0.86 dB of gain and 0.31 to 0.71 dB of step against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list; with resistance the step holds its limit at every corner.
-     - ``make rc`` against the CI run (doc/crossings.md).
+     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. out_cs is read at the R2a plate and the low-range current leaves the R2a and mid_cg plates through via arrays. The cascode's gate strap is fed from both ends over a 3 um bus, which cut the gates' resistance to their decoupling from about 42 to 12 ohm and nf_high with resistance by 0.07 to 0.12 dB. The wiring still costs 0.31 to 0.85 dB of gain, 0.31 to 0.71 dB of step and 0.28 to 0.45 dB of NF against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list; with resistance the step holds its limit at every corner, and gain_high (13.89 dB) and nf_high (4.95 dB) miss at ss_hot.
+     - ``make rc`` (ac and noise) against the CI run (doc/crossings.md).
    * - R25
      - One 5 um replica device set vb_cs for all 16 CS units and gave about 85% of the amplitude-balance variance.
      - serious
@@ -226,7 +226,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R31
      - The CG branch fell 4.6 dB from 0.4 to 2.5 GHz; out_cg carried about 240 fF.
      - serious
-     - Mixer switches of 4 um, a 48 um range switch on mid_cg, a 12 um trim switch behind a 0.8 pF plate, followers without body effect. ``make oppoint`` prints each load node's capacitance by contributor; out_cg still carries 224 to 232 fF on the schematic (D2), and gain_high is met at every corner on the extracted core, 14.49 dB worst (ss_hot).
+     - Mixer switches of 4 um, a 48 um range switch on mid_cg, a 12 um trim switch behind a 0.8 pF plate, followers without body effect. ``make oppoint`` prints each load node's capacitance by contributor; out_cg still carries 224 to 232 fF on the schematic (D2), and gain_high is met at every corner on the extracted core, 14.48 dB worst (ss_hot).
      - ``ac`` gain_high; ``make oppoint``.
    * - R32
      - The datasheet claims more for the model than it covers and leaves out operating conditions.
@@ -266,7 +266,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R39
      - Even with every lever of the plan, NF stays about 0.2 dB over 4.5 dB at ss_hot once the drawn core's penalty is added.
      - serious
-     - Closed on the extracted core: 4.495 dB at ss_hot, with 0.005 dB to spare (D1).
+     - Closed on the extracted core with wiring capacitance: 4.498 dB at ss_hot, with 0.002 dB to spare (D1). With wire resistance as well it is 4.95 dB there (R24).
      - ``nf_high`` at ss_hot on the extracted core.
    * - R40
      - 8 um switches with a follower output 0.15 V higher leave the switches under 0.2 V of overdrive at ss_hot.
@@ -295,7 +295,7 @@ they name another run.
    * - D1
      - With the drawing's wiring added, the plan's own figures miss gain_high (13.58 dB) and nf_high (4.68 dB) at ss_hot: the schematic leaves 0.57 dB of gain and 0.23 dB of NF margin, and the wiring costs about 1 dB and 0.4 dB.
      - fatal
-     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.49 dB and nf_high 4.495 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
+     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.48 dB and nf_high 4.498 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
      - ``ac`` and ``noise`` at ss_hot on the extracted core; ``signoff extract``.
    * - D2
      - out_cg and out_cs differ in time constant by a factor of two (128 and 63 ps at ss_hot), so the branches part by about 17 degrees at 1 GHz and the CG noise cancels less at 2.5 GHz.

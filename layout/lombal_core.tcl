@@ -488,7 +488,7 @@ for {set x $first} {$x <= $casc_x + $casc_half - 0.6} {set x [expr {$x + 0.05}]}
         set last $x
     }
 }
-set casc_gate_x [lindex $picks 0]
+set casc_gate_x [expr {[lindex $picks 0] + 0.4}]
 set drain_xs [lrange $picks 1 end]
 set i_riser [expr {double($i_casc) / [llength $drain_xs]}]
 # Each stack takes at least two TopVia1 cuts.
@@ -497,8 +497,14 @@ set drain_y [grid [expr {($y1 + $y2) / 2.0}]]
 foreach x $drain_xs {
     vstack [grid $x] $drain_y 2 6 [expr {max($i_riser, 1.5)}]
 }
-riser $casc_gate_x $casc_gate $bus_y(vb_casc) 4 0.4
+riser $casc_gate_x $casc_gate $bus_y(vb_casc) 4 1.2
 lappend bus_span(vb_casc) $casc_gate_x
+# A second gate riser at the right end, nearest the decoupling capacitor, feeds the gate strap
+# from both ends: fed from one end, the strap and the bus put about 40 ohm between the cascode
+# gates and their decoupling, whose noise reached out_cs (make rc with the noise bench).
+set casc_gate_x2 [grid [expr {$casc_x + $casc_half - 1.2}]]
+riser $casc_gate_x2 $casc_gate $bus_y(vb_casc) 4 1.0
+lappend bus_span(vb_casc) $casc_gate_x2
 
 # ARRAY TRUNKS AND BUSES
 set bus_y(out_cg) [expr {$array_top + 1.0}]
@@ -949,9 +955,10 @@ set cdcasc_y [expr {$cdcasc_top - $cdec_half}]
 cap cdcasc $cdcasc_x $cdcasc_y $cdec_size
 set vb_casc_x [expr {$cdcasc_left + 2.5}]
 lappend bus_span(vb_casc) $vb_casc_x
-wire metal3 0.4 $vb_casc_x $bus_y(vb_casc) $vb_casc_x $vb_casc_stack_y
-vstack $vb_casc_x $bus_y(vb_casc) 3 4
-vstack $vb_casc_x $vb_casc_stack_y 3 6
+wire metal3 1.2 $vb_casc_x $bus_y(vb_casc) $vb_casc_x $vb_casc_stack_y
+vstack $vb_casc_x $bus_y(vb_casc) 3 4 2.0
+vstack $vb_casc_x $vb_casc_stack_y 3 5 2.0
+vstack $vb_casc_x $vb_casc_stack_y 5 6
 plate_tab $vb_casc_x $vb_casc_stack_y [expr {$cdcasc_top - 1.5}]
 set vss_tab_x [expr {$cdcasc_x + 10.0}]
 vstack $vss_tab_x $vss_y 5 6
@@ -1093,6 +1100,12 @@ foreach net [array names bus_span] {
     set x2 [expr {[tcl::mathfunc::max {*}$bus_span($net)] + 0.41}]
     set bw [expr {[info exists bus_w($net)] ? $bus_w($net) : 0.6}]
     wire metal4 $bw $x1 $bus_y($net) $x2 $bus_y($net)
+}
+# The vb_casc bus widens downward into the free band above the vss bus, except under the rf_in
+# column, so that its length adds little to the cascode gates' resistance to their decoupling.
+set h [expr {$rf_in_w / 2.0 + 0.6}]
+foreach {x1 x2} [list [expr {$casc_gate_x - 0.41}] [expr {$rf_in_x - $h}] [expr {$rf_in_x + $h}] [expr {$vb_casc_x + 0.41}]] {
+    rect metal4 $x1 [expr {$bus_y(vb_casc) - 2.7}] $x2 [expr {$bus_y(vb_casc) + 0.3}]
 }
 
 set vss_end [expr {max($vss_tab_x, $ct2_x - $mct_reach, $casc_ring_right) + 1.2}]

@@ -42,10 +42,10 @@ the plots, from build/signoff/lombal after that run, and `make check` fails when
 and the run differ (`make datasheet-check`). Every row is met, and the stretch row iip2_high is missed
 and gates nothing.
 
-The margins on nf_high (0.005 dB at ss_hot) and balance_amplitude (0.02 dB at ff_hot) are small, and
+The margins on nf_high (0.002 dB at ss_hot) and balance_amplitude (0.03 dB at ff_hot) are small, and
 the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the LO drive are not free. Both
 configurations end in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
-signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 789 fF of extracted wiring,
+signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 800 fF of extracted wiring,
 and the locked step row on the extracted core. The three planted faults are caught: the start-up
 injector removed (startup_dead misses at every corner), the follower gate feed wired to vb_sink in
 place of vb_sf (the model fitted on that circuit misses the own row model_gain_high at every corner), and one CS drain strap left off in
@@ -70,16 +70,19 @@ in the parameter block at the top of the script with the unit sizes. The load cu
 straight down onto the cascode drains, and out_cs is read at the R2a plate, on the XMPR route to the
 top edge, so that the spine carries only the cascode's signal current. The low-range current leaves
 the R2a and mid_cg plates through via arrays from Metal1 to Metal4, and the vss return is doubled on
-Metal5 over the array. Every pin is on the block edge. The core's extraction in `signoff run
-signoff/lombal_core.toml` gives 33 fF of wiring on out_cg, 90 fF on out_cs, 129 fF on g_cs, 153 fF on
+Metal5 over the array. The cascode's gate strap is fed from both ends by a 3 um bus to its
+decoupling. Every pin is on the block edge. The core's extraction in `signoff run
+signoff/lombal_core.toml` gives 33 fF of wiring on out_cg, 92 fF on out_cs, 130 fF on g_cs, 153 fF on
 d_cs and 62 fF on rf_in. Magic writes the
 rppd without its EXTBlock layer, so layout/extblock.py adds it to the GDS with KLayout.
 
-`make rc` extracts the core with wire resistance as well and runs the ac bench at the five corners
-(aids/lombal_rc.toml, outside CI). Its figures sit beside the capacitance-only ones in
+`make rc` extracts the core with wire resistance as well and runs the ac and noise benches at the five
+corners (aids/lombal_rc.toml, outside CI). Its figures sit beside the capacitance-only ones in
 doc/crossings.md. With resistance every step holds its 10 dB limit, but the wiring still costs more
-than the 0.3 dB we allow against the capacitance-only run, mostly in the source contacts and cuts of
-the array units, the input route and the range switches' contacts, and stays on the pending list.
+than the 0.3 dB we allow against the capacitance-only run, 0.31 to 0.85 dB of gain and 0.28 to 0.45 dB
+of NF, and gain_high (13.89 dB) and nf_high (4.95 dB) miss at ss_hot. The loss sits mostly in the
+source contacts and cuts of the array units, the input route, the CS gate wiring and the range
+switches' contacts, and stays on the pending list.
 
 ## Set-up
 
@@ -135,7 +138,7 @@ the first landing's schematic, with lo_qp held at 0 in a local copy of the bench
 | tests/ | tcltest tests, their own inputs in tests/cases/, and the list of known misses |
 | scripts/ | set-up, the gm/Id sweep, the kit helper and the plot generator |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| aids/ | configurations outside CI: the operating-point bench, the transistor two-tone and the crossings |
+| aids/ | configurations outside CI: the operating-point bench, the transistor two-tone, the crossings and the resistance run |
 | doc/ | the datasheet with its plots, the model, the design review table, the crossings and the design failures |
 
 ## Tools

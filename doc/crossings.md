@@ -33,11 +33,11 @@ figures are left in build/signoff/lombal_crossings.sim.ac+sparam+noise+startup/s
 | crossing | gain_high_min_db | step_min_db | step_max_db | s11_high_max_db | s11_low_max_db | nf_high_max_db | bias_ratio_10ns | bias_ratio_10us | bias_ratio_dead |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | at least 14 | at least 10 | at most 14 | at most -8 | at most -8 | at most 4.5 | 0.95 to 1.05 | 0.95 to 1.05 | 0.95 to 1.05 |
-| ss_lowrc_cold | 15.51 | 9.39 | 10.21 | -9.90 | -11.03 | 3.44 | 1.000 | 1.000 | 1.013 |
-| ff_highrc_cold | 17.60 | 12.19 | 12.70 | -9.15 | -10.68 | 2.82 | 1.000 | 1.000 | 1.006 |
-| tt_highrc_hot | 15.19 | 10.98 | 11.68 | -8.60 | -9.60 | 4.25 | 1.000 | 1.000 | 1.016 |
-| ff_highrc_hot | 15.83 | 11.43 | 12.09 | -8.55 | -9.78 | 4.05 | 1.000 | 1.000 | 1.010 |
-| ss_lowrc_hot | 15.29 | 9.83 | 10.48 | -9.25 | -10.56 | 4.32 | 1.000 | 1.000 | 1.017 |
+| ss_lowrc_cold | 15.51 | 9.39 | 10.21 | -9.89 | -11.02 | 3.45 | 1.000 | 1.000 | 1.013 |
+| ff_highrc_cold | 17.60 | 12.19 | 12.70 | -9.14 | -10.67 | 2.82 | 1.000 | 1.000 | 1.006 |
+| tt_highrc_hot | 15.18 | 10.98 | 11.67 | -8.59 | -9.59 | 4.25 | 1.000 | 1.000 | 1.016 |
+| ff_highrc_hot | 15.82 | 11.43 | 12.09 | -8.55 | -9.77 | 4.05 | 1.000 | 1.000 | 1.010 |
+| ss_lowrc_hot | 15.29 | 9.83 | 10.48 | -9.24 | -10.55 | 4.32 | 1.000 | 1.000 | 1.017 |
 
 Gains, steps, S11 and NF are in dB. The limits are the specification's.
 
@@ -46,7 +46,7 @@ Gains, steps, S11 and NF are in dB. The limits are the specification's.
   highest resistance beside the lowest R1a and R2a, so the low range falls least. A wider switch would
   close it but adds capacitance on mid_cg and mid_cs, and nf_high at ss_hot has no margin left for it.
   The misses stand on the pending list.
-- Every other row is met at every crossing: gain_high with 1.19 dB of margin at worst (tt_highrc_hot),
+- Every other row is met at every crossing: gain_high with 1.18 dB of margin at worst (tt_highrc_hot),
   nf_high 4.32 dB at worst (ss_lowrc_hot), s11_high -8.55 dB at worst (ff_highrc_hot), K at least 28.9 and
   |Delta| at most 0.83 in both ranges, and mixer_load.
 - The reference starts at every crossing, from both supply ramps and from the dead state.
@@ -54,26 +54,39 @@ Gains, steps, S11 and NF are in dB. The limits are the specification's.
 ## Wiring resistance of the drawn core
 
 `make rc` extracts the core with resistance and capacitance (aids/lombal_rc.toml, parasitics = "rc")
-and runs the ac bench at the five locked corners, outside CI. The capacitance-only figures beside it
-are those of the CI run of the same revision, `signoff run signoff/lombal.toml`.
+and runs the ac and noise benches at the five locked corners, outside CI. The capacitance-only figures
+beside it are those of the CI run of the same revision, `signoff run signoff/lombal.toml`.
 
 | corner | gain_high_min_db, C | gain_high_min_db, R and C | difference | step_min_db, C | step_min_db, R and C | difference |
 |---|---|---|---|---|---|---|
-| tt | 16.55 | 15.96 | -0.59 | 11.08 | 10.57 | -0.50 |
-| ss_cold | 15.13 | 14.90 | -0.24 | 10.48 | 10.17 | -0.31 |
-| ss_hot | 14.49 | 13.88 | -0.60 | 10.59 | 10.07 | -0.52 |
-| ff_cold | 17.84 | 17.53 | -0.31 | 11.33 | 10.63 | -0.71 |
-| ff_hot | 16.49 | 15.63 | -0.86 | 10.58 | 10.04 | -0.54 |
+| tt | 16.55 | 15.92 | -0.62 | 11.07 | 10.57 | -0.50 |
+| ss_cold | 15.13 | 14.82 | -0.31 | 10.48 | 10.17 | -0.31 |
+| ss_hot | 14.48 | 13.89 | -0.59 | 10.58 | 10.12 | -0.46 |
+| ff_cold | 17.83 | 17.47 | -0.37 | 11.33 | 10.63 | -0.71 |
+| ff_hot | 16.49 | 15.64 | -0.85 | 10.58 | 10.04 | -0.54 |
 
-The resistance run stays within 0.3 dB of the capacitance-only run for the gain only at ss_cold, and
-for the step at no corner (ss_cold is 0.31 dB off). With resistance, gain_high misses at ss_hot
-(13.88 dB), and the step holds its 10 dB limit at every corner. Setting one net's wire resistors to
-zero at a time in the runs at ff_hot and ff_cold showed where the loss sits: the vss return of the CS
-units (about 0.5 ohm from their sources to the pin, much of it in the units' own contacts and cuts),
-rf_in (about 4.3 ohm from the CG sources to the pin), vb_cg, g_cs and d_cs for the gain, and the
-low-range current path through mid_cs, the supply, mid_cg and out_cg, with the rsil heads, for the
-step. doc/failures.md records the attempts. The
-capacitance-only extraction in CI cannot see this, so the item stands on the pending list.
+| corner | nf_high_max_db, C | nf_high_max_db, R and C | difference |
+|---|---|---|---|
+| tt | 3.54 | 3.93 | +0.38 |
+| ss_cold | 3.44 | 3.72 | +0.28 |
+| ss_hot | 4.50 | 4.95 | +0.45 |
+| ff_cold | 2.92 | 3.21 | +0.29 |
+| ff_hot | 3.97 | 4.43 | +0.45 |
+
+The resistance run stays within 0.3 dB of the capacitance-only run for the gain at no corner (ss_cold is
+0.31 dB off) and for the step at no corner. With resistance, gain_high misses at ss_hot (13.89 dB) and
+nf_high misses at ss_hot (4.95 dB against at most 4.5); the step holds its 10 dB limit at every corner.
+The noise bench was added to `make rc` in this revision. On the core as it stood before this
+revision's cascode-gate wiring it gave nf_high of 4.02,
+3.81, 5.07, 3.28 and 4.53 dB in the order of the table; the cascode gates' wiring to their decoupling,
+cut from about 42 to 12 ohm, took 0.07 to 0.12 dB off each (doc/failures.md, attempt 7). Setting one
+net's wire resistors to zero at a time in scratch copies of these runs showed where the rest sits: the
+vss return of the CS units (about 0.5 ohm from their sources to the pin, much of it in the units' own
+contacts and cuts), rf_in (about 4.3 ohm from the CG sources to the pin), vb_cg, g_cs and d_cs for the
+gain; g_cs (about 3.6 ohm from the CS gates to Cc2) and vss for the noise; and the low-range current
+path through mid_cs, the supply, mid_cg and out_cg, with the rsil heads, for the step.
+doc/failures.md records the attempts. The capacitance-only extraction in CI cannot see this, so the
+item stands on the pending list.
 
 ## The run behind the figures
 

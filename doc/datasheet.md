@@ -103,23 +103,23 @@ specification's.
 | row | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|
 | function_typical | at least 14 dB | 17.03 dB | 17.03 dB | tt | core extracted | met |
-| function | at least 14 dB | 17.03 dB | 15.68 dB | ss_cold | core extracted | met |
-| gain_high | at least 14 dB | 16.55 dB | 14.49 dB | ss_hot | core extracted | met |
-| gain_step_min | at least 10 dB | 11.08 dB | 10.48 dB | ss_cold | core extracted | met |
-| gain_step_max | at most 14 dB | 11.65 dB | 12.02 dB | ff_cold | core extracted | met |
-| s11_high | at most -8 dB | -9.20 dB | -8.61 dB | ss_hot | core extracted | met |
-| s11_low | at most -8 dB | -10.69 dB | -9.37 dB | ss_hot | core extracted | met |
+| function | at least 14 dB | 17.03 dB | 15.67 dB | ss_cold | core extracted | met |
+| gain_high | at least 14 dB | 16.55 dB | 14.48 dB | ss_hot | core extracted | met |
+| gain_step_min | at least 10 dB | 11.07 dB | 10.48 dB | ss_cold | core extracted | met |
+| gain_step_max | at most 14 dB | 11.65 dB | 12.01 dB | ff_cold | core extracted | met |
+| s11_high | at most -8 dB | -9.19 dB | -8.60 dB | ss_hot | core extracted | met |
+| s11_low | at most -8 dB | -10.68 dB | -9.36 dB | ss_hot | core extracted | met |
 | nf_high | at most 4.5 dB | 3.54 dB | 4.50 dB | ss_hot | core extracted | met |
-| balance_amplitude | at most 1.5 dB |  | 1.48 dB | ff_hot sample 4 | core extracted | met |
-| balance_phase | at most 10 deg |  | 9.43 deg | ss_cold sample 12 | core extracted | met |
-| k_high | at least 1 | 38.71 | 28.91 | ff_hot | core extracted | met |
+| balance_amplitude | at most 1.5 dB |  | 1.47 dB | ff_hot sample 4 | core extracted | met |
+| balance_phase | at most 10 deg |  | 9.40 deg | ss_cold sample 12 | core extracted | met |
+| k_high | at least 1 | 38.73 | 28.92 | ff_hot | core extracted | met |
 | delta_high | at most 1 | 0.79 | 0.84 | ss_hot | core extracted | met |
-| k_low | at least 1 | 599.90 | 410.24 | ff_hot | core extracted | met |
+| k_low | at least 1 | 600.52 | 410.65 | ff_hot | core extracted | met |
 | delta_low | at most 1 | 0.77 | 0.82 | ss_hot | core extracted | met |
 | startup_10ns | 0.95 to 1.05 | 1.00 | 1.00 | ss_cold | core extracted | met |
 | startup_10us | 0.95 to 1.05 | 1.00 | 1.00 | ff_hot | core extracted | met |
 | power_high | at most 25 mW | 24.18 mW | 24.18 mW | tt | core extracted | met |
-| iip3_high | at least -12 dBm | 4.06 dBm | -1.08 dBm | ff_hot | model | met |
+| iip3_high | at least -12 dBm | 4.04 dBm | -1.07 dBm | ff_hot | model | met |
 | model_gain | at most 1 dB | 0.00 dB | 0.02 dB | ff_hot | model | met |
 | nf_1ghz | at most 3.2 dB | 3.10 dB | 3.10 dB | tt | core extracted | met, stretch |
 | iip2_high | at least 25 dBm |  | 13.69 dBm | tt sample 16 | model | missed, stretch, gates nothing |
@@ -134,10 +134,10 @@ The rows mixer_load, model_gain_high and startup_dead are the project's own, bey
 
 <!-- end of performance table -->
 
-nf_high holds with 0.005 dB to spare at ss_hot (4.495 dB) and balance_amplitude with 0.02 dB at ff_hot. iip3_high
+nf_high holds with 0.002 dB to spare at ss_hot (4.498 dB) and balance_amplitude with 0.03 dB at ff_hot. iip3_high
 is a model figure. The transistor two-tone of `make twotone` gives 4.78 dBm at tt on this revision against
-the model's 4.06 dBm, and the same bench at the other corners puts the model 0.40 to 0.51 dB from the
-transistors, -1.55 dBm on the transistors at ff_hot (doc/model.md).
+the model's 4.04 dBm, and the same bench at the other corners puts the model 0.42 to 0.50 dB from the
+transistors, -1.54 dBm on the transistors at ff_hot (doc/model.md).
 
 The drawn core measures 29,825 um2 and passes DRC and LVS in `signoff run signoff/lombal_core.toml`.
 
@@ -191,8 +191,9 @@ supply, bias, range pin or baseband nodes.
 
 - The range step misses 10 dB at the two crossings of slow devices with low resistors (9.39 dB at
   ss_lowrc_cold), outside the locked corners (doc/crossings.md).
-- With the core's wire resistance extracted as well, gain and step fall 0.2 to 1 dB below the figures
-  above, and gain_high misses at ss_hot (doc/crossings.md). CI extracts capacitance only.
+- With the core's wire resistance extracted as well, gain falls 0.31 to 0.85 dB and the step 0.31 to
+  0.71 dB below the figures above, NF rises 0.28 to 0.45 dB, and gain_high (13.89 dB) and nf_high
+  (4.95 dB) miss at ss_hot (`make rc`, doc/crossings.md). CI extracts capacitance only.
 - Only the core is drawn. The model covers the high range alone.
 - The outputs take 0.44 to 0.79 us after a range change to return within 5 mV of their operating point
   (operating points above), longer than the function bench waits before its low-range reading.

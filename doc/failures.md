@@ -214,8 +214,9 @@ cascode (NF up 0.07 dB), seven CG mirror units with RB of 280 ohm (NF 4.42 dB, b
 
 ## Wiring resistance of the drawn core
 The capacitance-only extraction that CI simulates cannot see wire and via resistance. `make rc`
-extracts both and runs the ac bench at the five corners. Each attempt below compares it with the
-same tree's capacitance-only run, as gain_high and gain_step_min gaps in dB.
+extracts both and runs the ac and noise benches at the five corners (the noise bench since attempt 7).
+Each attempt below compares it with the same tree's capacitance-only run, as gain_high and
+gain_step_min gaps in dB.
 1. Core redrawn with links on the rsil heads' metal, via arrays and current-density widths:
    0.90 / 1.08 at tt, 0.83 / 0.90 at ss_hot, 1.13 / 1.07 at ff_hot.
 2. vss doubled on Metal5 over the array with via arrays and a wide TopMetal1 pin plate, wider
@@ -275,6 +276,26 @@ same tree's capacitance-only run, as gain_high and gain_step_min gaps in dB.
    Zeroing the wire resistors of vss, rf_in, vb_cg, g_cs and d_cs together in the ff_hot run brings its
    gain to within 0.01 dB of the capacitance-only run, and of mid_cs, vdd and mid_cg together brings the
    ff_cold step 0.18 dB above it (scratch copies of the run's netlist).
+7. `make rc` now runs the noise bench as well. On the sixth attempt's core the wiring cost NF, not only
+   gain: nf_high with resistance read 4.02, 3.81, 5.07, 3.28 and 4.53 dB at tt, ss_cold, ss_hot, ff_cold
+   and ff_hot, so the drawn core misses nf_high at ss_hot by 0.57 dB once its resistance is counted.
+   A scratch noise run at ss_hot, 2.5 GHz, on that netlist, with one net's wire resistors set to
+   1 mohm at a time, put the largest part in vb_casc (NF 0.18 dB lower without its wiring), g_cs (0.17
+   dB) and vss (0.12 dB), with rf_in, d_cs, out_cs and vb_cg at 0.01 to 0.04 dB each. The cascode
+   gates reached their decoupling through 42 ohm on average (solved from the extracted wire resistors
+   by a scratch script): one riser with a single Via2 cut onto the gate strap at its far left end, a
+   0.6 um Metal4 bus 88 um long and a 0.4 um Metal3 drop, so the noise of that resistance reached
+   out_cs through the cascode. Kept: a second
+   gate riser at the right end of the strap, both risers on wide Metal3 with several Via2 cuts onto
+   the strap, the bus widened to 3 um into the free band above the vss bus (narrow only under the
+   rf_in column), and the drop to the plate 1.2 um wide on via arrays. The cascode gates now see
+   11.7 ohm. nf_high with resistance fell by 0.07 to 0.12 dB at every corner (3.93, 3.72, 4.95, 3.21
+   and 4.43 dB), and on the capacitance-only run nf_high at ss_hot rose from 4.4951 to 4.4978 dB. The
+   gain and step gaps moved by 0.07 dB or less (doc/crossings.md); the gain with resistance fell
+   0.04 to 0.08 dB at tt, ss_cold and ff_cold, a cause that no run separated. Tried and not kept: the g_cs trunks 0.73 um wide, for two Via2 cuts onto each CS gate
+   strap, like vb_cg's (nf_high with resistance 4.91 dB at ss_hot, but 4.4997 dB on the
+   capacitance-only run, and a DRC spacing error to fix). Doubling the vb_cg bus on Metal5 has no
+   room: Ct1's bottom plate and the Metal5 over the array fill that band.
 The 0.3 dB target is not met. What is left of the gain gap sits in the CS units' source contacts and
 their single Via1 cut a stripe with the four Via2 cuts a unit onto the vss trunk (about 0.3 of the
 0.51 ohm to the pin, counted from the cuts and the extraction rules), in the same parts of the CG units and the input route (4.3 ohm to the pin), and
@@ -282,7 +303,9 @@ in the vb_cg, g_cs and d_cs wiring. The step gap sits in the range switches' str
 risers, the supply rail, and the rsil heads: with postsim set the kit's model drops 2.25 ohm an end,
 while Magic extracts about 2.6 ohm a head in a link and up to 3.5 ohm from an R2a head to its plate. Closing it needs the array units redrawn with
 more contacts and cuts on the source side, which adds capacitance to g_cs and rf_in, where nf_high at
-ss_hot has 0.005 dB of margin on the capacitance-only run. The figures of the final core are in
+ss_hot has 0.002 dB of margin on the capacitance-only run. With resistance, nf_high misses at ss_hot
+(4.95 dB) as well as gain_high (13.89 dB); the rest of that NF loss sits in the g_cs and vss wiring,
+whose cures add capacitance on the same nodes. The figures of the final core are in
 doc/crossings.md, and the item stands in signoff/pending.
 
 # Model and datasheet

@@ -66,11 +66,11 @@ These are model figures, each from the model bench's log at its corner (build/si
 
 | corner | iip3_high | model gain at 1 GHz | transistor gain at 1 GHz | gain_error | largest difference, 0.4 to 2.5 GHz | model_gain_high | k3, p and n |
 |---|---|---|---|---|---|---|---|
-| tt | 4.06 dBm | 17.04 dB | 17.04 dB | 0.000 dB | 0.018 dB at 0.45 GHz | 16.54 dB | -2.19, -0.15 1/V^2 |
+| tt | 4.04 dBm | 17.03 dB | 17.03 dB | 0.000 dB | 0.018 dB at 0.45 GHz | 16.54 dB | -2.19, -0.14 1/V^2 |
 | ss_cold | 1.31 dBm | 15.70 dB | 15.68 dB | 0.019 dB | 0.023 dB at 0.70 GHz | 15.11 dB | -3.92, -0.78 1/V^2 |
-| ss_hot | -0.15 dBm | 15.98 dB | 15.97 dB | 0.006 dB | 0.019 dB at 0.55 GHz | 14.48 dB | -5.30, -1.38 1/V^2 |
-| ff_cold | 7.59 dBm | 17.85 dB | 17.84 dB | 0.008 dB | 0.031 dB at 0.55 GHz | 17.84 dB | -1.00, 0.06 1/V^2 |
-| ff_hot | -1.08 dBm | 16.78 dB | 16.76 dB | 0.020 dB | 0.028 dB at 0.70 GHz | 16.48 dB | -3.26, -2.30 1/V^2 |
+| ss_hot | -0.13 dBm | 15.97 dB | 15.97 dB | 0.006 dB | 0.019 dB at 0.55 GHz | 14.48 dB | -5.30, -1.38 1/V^2 |
+| ff_cold | 7.62 dBm | 17.84 dB | 17.84 dB | 0.008 dB | 0.031 dB at 0.55 GHz | 17.84 dB | -1.00, 0.06 1/V^2 |
+| ff_hot | -1.07 dBm | 16.78 dB | 16.76 dB | 0.021 dB | 0.028 dB at 0.70 GHz | 16.48 dB | -3.26, -2.30 1/V^2 |
 
 iip3_high (at least -12 dBm), model_gain (at most 1 dB) and the project's own row model_gain_high (the
 model's lowest gain over the band, at least 14 dB as gain_high) hold at every corner. With the top-level
@@ -94,16 +94,17 @@ revision the bench was run at all five corners with `signoff sim aids/lombal_aid
 
 | corner | transistors | model | model less transistors |
 |---|---|---|---|
-| tt | 4.78 dBm | 4.06 dBm | -0.72 dB |
-| ss_cold | 0.84 dBm | 1.31 dBm | 0.47 dB |
-| ss_hot | 0.36 dBm | -0.15 dBm | -0.51 dB |
-| ff_cold | 7.19 dBm | 7.59 dBm | 0.40 dB |
-| ff_hot | -1.55 dBm | -1.08 dBm | 0.47 dB |
+| tt | 4.78 dBm | 4.04 dBm | -0.74 dB |
+| ss_cold | 0.85 dBm | 1.31 dBm | 0.46 dB |
+| ss_hot | 0.37 dBm | -0.13 dBm | -0.50 dB |
+| ff_cold | 7.20 dBm | 7.62 dBm | 0.42 dB |
+| ff_hot | -1.54 dBm | -1.07 dBm | 0.47 dB |
 
 The worst corner of the row, ff_hot, is the same for the model and the transistors, and the transistors
 hold iip3_high there with 10.5 dB to spare. We took the tt difference apart with scratch runs on the
-revision before the core's last rewiring (commit bf7d7d2), where it was -0.73 dB; the rewiring, which
-reads out_cs at its load and widens the low-range paths, moved it by 0.01 dB:
+revision before the core's last two rewirings (commit bf7d7d2), where it was -0.73 dB; the rewirings,
+which read out_cs at its load, widen the low-range paths and feed the cascode gates from both ends,
+moved it by 0.01 dB:
 
 - Gain. The model's two-tone fundamental is 51.38 mV against the transistors' 51.40 mV, 0.003 dB apart,
   so no part of the difference comes from the gain. The 0.64 dB excess found at review came from the
