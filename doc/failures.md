@@ -294,8 +294,11 @@ gain_step_min gaps in dB.
    gain and step gaps moved by 0.07 dB or less (doc/crossings.md); the gain with resistance fell
    0.04 to 0.08 dB at tt, ss_cold and ff_cold, a cause that no run separated. Tried and not kept: the g_cs trunks 0.73 um wide, for two Via2 cuts onto each CS gate
    strap, like vb_cg's (nf_high with resistance 4.91 dB at ss_hot, but 4.4997 dB on the
-   capacitance-only run, and a DRC spacing error to fix). Doubling the vb_cg bus on Metal5 has no
-   room: Ct1's bottom plate and the Metal5 over the array fill that band.
+   capacitance-only run, and a DRC spacing error to fix); contacts over 85% of each finger of the CS
+   units, for six contacts and two Via1 cuts on each source stripe (the gain gap 0.03 to 0.05 dB
+   smaller, but nf_high 4.526 dB at ss_hot on the capacitance-only run and 4.96 dB with resistance,
+   from the longer drain stripes on d_cs). Doubling the vb_cg bus on Metal5 has no room: Ct1's bottom
+   plate and the Metal5 over the array fill that band.
 The 0.3 dB target is not met. What is left of the gain gap sits in the CS units' source contacts and
 their single Via1 cut a stripe with the four Via2 cuts a unit onto the vss trunk (about 0.3 of the
 0.51 ohm to the pin, counted from the cuts and the extraction rules), in the same parts of the CG units and the input route (4.3 ohm to the pin), and
