@@ -308,8 +308,13 @@ while Magic extracts about 2.6 ohm a head in a link and up to 3.5 ohm from an R2
 more contacts and cuts on the source side, which adds capacitance to g_cs and rf_in, where nf_high at
 ss_hot has 0.002 dB of margin on the capacitance-only run. With resistance, nf_high misses at ss_hot
 (4.95 dB) as well as gain_high (13.89 dB); the rest of that NF loss sits in the g_cs and vss wiring,
-whose cures add capacitance on the same nodes. The figures of the final core are in
-doc/crossings.md, and the item stands in signoff/pending.
+whose cures add capacitance on the same nodes. The NF margin would have to come first, and the
+follower bias is where a stand-in found some: the constant-gm reference gives the followers 3.85 mA at
+ss_hot against 5.97 mA at tt (`make oppoint` at both), and sinks 1.3 times as wide in a scratch copy of
+the ss_hot noise deck, with the followers carrying the extra current, lowered NF at 2.5 GHz by 0.07 dB.
+The same ratio at every corner would cost about 4 mW at tt, over the 25 mW limit, so it needs a sink
+bias that does not fall at the slow, hot corner; that is a change of the bias plan, not made here. The
+figures of the final core are in doc/crossings.md, and the item stands in signoff/pending.
 
 # Model and datasheet
 
