@@ -3,6 +3,7 @@ package require csv
 package provide lombal_meas 1.0
 
 namespace eval meas {
+    namespace export fail read_text
     variable boltzmann 1.380649e-23
     variable folder ""
 
@@ -28,6 +29,23 @@ proc meas::contents {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+# A command-line script's error: one line on stderr after the script's name, and exit status 1.
+proc meas::fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+# A file's text for a command-line script, which fails when the file is missing or unreadable.
+proc meas::read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path not found"
+    }
+    if {[catch {contents $path} text]} {
+        fail "$path: $text"
+    }
     return $text
 }
 
@@ -487,7 +505,6 @@ proc meas::settle {times values reference tolerance start stop} {
 # finite number. Any error goes to stderr as one line and exits 1.
 proc meas::report {body} {
     variable folder
-    set script [file rootname [file tail $::argv0]]
     try {
         if {[llength $::argv] > 1} {
             error "usage: tclsh $::argv0 ?run_folder?"
@@ -511,8 +528,7 @@ proc meas::report {body} {
             lappend lines [format "%s = %.9g" $name $value]
         }
     } on error message {
-        puts stderr "$script: [lindex [split $message \n] 0]"
-        exit 1
+        fail [lindex [split $message \n] 0]
     }
     puts [join $lines \n]
 }

@@ -14,20 +14,7 @@ set blocks {
         {<!-- end of operating points -->} conditions_lines
 }
 
-proc fail {message} {
-    puts stderr "datasheet: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path not found"
-    }
-    if {[catch {meas::contents $path} text]} {
-        fail "$path: $text"
-    }
-    return $text
-}
+namespace import meas::fail meas::read_text
 
 # Relative difference, for numbers that two files of one run give at different precision.
 proc close_to {a b tolerance} {

@@ -18,20 +18,7 @@ set rows {
     s11_low sparam
 }
 
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path not found"
-    }
-    if {[catch {meas::contents $path} text]} {
-        fail "$path: $text"
-    }
-    return $text
-}
+namespace import meas::fail meas::read_text
 
 # LIMITS
 # The plain min or max of each [[spec]] row, max where a row has both
