@@ -2,7 +2,9 @@
 .include common.spice
 
 vsrc src 0 dc 0 ac 1
-xsource src rfin 0 lombal_source cblock=1u
+* A noiseless source resistor: inoise_spectrum is then the circuit's own noise referred to the source
+* EMF, and post_noise.tcl adds the source's 4kTR at 290 K.
+xsource src rfin 0 lombal_source cblock=1u noisy=0
 
 .control
 set wr_singlescale

@@ -1,7 +1,8 @@
 * 50 OHM SOURCE
-* The source resistor sits at 290 K (temp is in Celsius) so that .noise reads the standard noise figure.
 * cblock stands for the board capacitor: 1 uF in small-signal benches, 50 pF in transients.
-.subckt lombal_source src rfin vss cblock=1u
-rsource src block 50 temp=16.85
+* The noise bench makes the resistor noiseless (noisy=0) and adds the source's own noise at 290 K in
+* its post script: ngspice 45 gives a resistor with temp=16.85 the noise of 317 K at every corner.
+.subckt lombal_source src rfin vss cblock=1u noisy=1
+rsource src block 50 noisy={noisy}
 cboard block rfin {cblock}
 .ends lombal_source

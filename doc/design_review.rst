@@ -77,7 +77,7 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
    * - R11
      - A 1 uF block charges with a 100 us time constant in a transient, and a source at temp=290 sits at 563 K.
      - minor
-     - Transients start from the operating point with a 50 pF block. The source resistor has temp=16.85 (Celsius).
+     - Transients start from the operating point with a 50 pF block. The noise bench makes the source resistor noiseless and adds its 4kTR at 290 K in its post script, because ngspice 45 gives a resistor written with temp=16.85 the noise of 317 K at every corner.
      - ``power``, ``function`` and ``noise`` benches.
    * - R12
      - The CPU table counted a model mismatch sample at 3 s where each is a full model run.
@@ -191,7 +191,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R24
      - Each link between rsil units passed one Via2 cut at each end, about 18 ohm on a 27.5 ohm unit. With resistance extracted, gain_high fell from 13.42 to 10.13 dB and the step from 11.36 to 6.74 dB at tt.
      - fatal
-     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. out_cs is read at the R2a plate and the low-range current leaves the R2a and mid_cg plates through via arrays. The cascode's gate strap is fed from both ends over a 3 um bus, which cut the gates' resistance to their decoupling from about 42 to 12 ohm and nf_high with resistance by 0.07 to 0.12 dB. The wiring still costs 0.31 to 0.85 dB of gain, 0.31 to 0.71 dB of step and 0.28 to 0.45 dB of NF against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list; with resistance the step holds its limit at every corner, and gain_high (13.89 dB) and nf_high (4.95 dB) miss at ss_hot.
+     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. out_cs is read at the R2a plate and the low-range current leaves the R2a and mid_cg plates through via arrays. The cascode's gate strap is fed from both ends over a 3 um bus, which cut the gates' resistance to their decoupling from about 42 to 12 ohm and nf_high with resistance by 0.07 to 0.12 dB. The wiring still costs 0.31 to 0.85 dB of gain, 0.31 to 0.71 dB of step and 0.30 to 0.47 dB of NF against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list; with resistance the step holds its limit at every corner, and gain_high (13.89 dB) and nf_high (4.81 dB) miss at ss_hot.
      - ``make rc`` (ac and noise) against the CI run (doc/crossings.md).
    * - R25
      - One 5 um replica device set vb_cs for all 16 CS units and gave about 85% of the amplitude-balance variance.
@@ -266,7 +266,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R39
      - Even with every lever of the plan, NF stays about 0.2 dB over 4.5 dB at ss_hot once the drawn core's penalty is added.
      - serious
-     - Closed on the extracted core with wiring capacitance: 4.498 dB at ss_hot, with 0.002 dB to spare (D1). With wire resistance as well it is 4.95 dB there (R24).
+     - Closed on the extracted core with wiring capacitance: 4.35 dB at ss_hot with the source at 290 K (D1). With wire resistance as well it is 4.81 dB there (R24).
      - ``nf_high`` at ss_hot on the extracted core.
    * - R40
      - 8 um switches with a follower output 0.15 V higher leave the switches under 0.2 V of overdrive at ss_hot.
@@ -295,7 +295,7 @@ they name another run.
    * - D1
      - With the drawing's wiring added, the plan's own figures miss gain_high (13.58 dB) and nf_high (4.68 dB) at ss_hot: the schematic leaves 0.57 dB of gain and 0.23 dB of NF margin, and the wiring costs about 1 dB and 0.4 dB.
      - fatal
-     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.48 dB and nf_high 4.498 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
+     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.48 dB and nf_high 4.35 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
      - ``ac`` and ``noise`` at ss_hot on the extracted core; ``signoff extract``.
    * - D2
      - out_cg and out_cs differ in time constant by a factor of two (128 and 63 ps at ss_hot), so the branches part by about 17 degrees at 1 GHz and the CG noise cancels less at 2.5 GHz.
@@ -310,8 +310,8 @@ they name another run.
    * - D4
      - R1a/R1 and R2a/R2 are not in the same ratio, and the two switches not in the load ratio, so the low range is about 3 dB less balanced than the high range.
      - serious
-     - Not fixed. No row judges the low range's balance; its differential gain holds the step. The low range was not measured for balance.
-     - none; listed here.
+     - Not fixed. The own rows balance_low_amplitude and balance_low_phase hold the balance row to the low range and miss: 2.59 dB and 11.30 degrees at ss_hot over 20 samples (pending list).
+     - ``balance_low`` rows at five corners.
    * - D5
      - About half of the low-range load is PMOS channel, which does not track rsil, so the step moves with every ohm of wiring and every corner.
      - serious

@@ -328,6 +328,8 @@ proc meas::rollett {s11 s12 s21 s22} {
     list $factors $deltas
 }
 
+# Noise figure in dB for each input-referred density of the circuit's own noise (V/sqrt(Hz), taken
+# with a noiseless source resistor): F = 1 + density^2 / (4 k T R) for a source of R ohm at T kelvin.
 proc meas::nf {inoise temperature resistance} {
     variable boltzmann
     if {!($temperature > 0 && $resistance > 0)} {
@@ -335,10 +337,10 @@ proc meas::nf {inoise temperature resistance} {
     }
     set reference [expr {4.0 * $boltzmann * $temperature * $resistance}]
     lmap density $inoise {
-        if {!($density > 0)} {
-            error "noise density $density V/sqrt(Hz) is not positive"
+        if {!($density >= 0 && $density < Inf)} {
+            error "noise density $density V/sqrt(Hz) is not a finite number of at least 0"
         }
-        expr {10.0 * log10($density**2 / $reference)}
+        expr {10.0 * log10(1.0 + $density**2 / $reference)}
     }
 }
 

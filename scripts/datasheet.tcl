@@ -227,10 +227,10 @@ proc table_lines {run spec_files} {
         the value at tt without mismatch, so it is blank for a row judged on mismatch samples alone. Worst,\
         where and status are as signoff judged the row."
     if {[llength $own] == 1} {
-        append note " The row [lindex $own 0] is the project's own, beyond the specification."
+        append note " The row [lindex $own 0] is the project's own, outside the locked limits."
     } elseif {[llength $own] > 1} {
         append note " The rows [join [lrange $own 0 end-1] {, }] and [lindex $own end] are the project's own,\
-            beyond the specification."
+            outside the locked limits."
     }
     return [list "" {*}$lines "" {*}[wrap $note 105] ""]
 }

@@ -404,18 +404,23 @@ test rollett-1.4 {no reverse transmission gives K = Inf without an error} -body 
 
 # NOISE FIGURE
 
-# 4 k T Rs at 290 K and 50 ohm is 8.0077642e-19 V^2/Hz, root 8.948611e-10
-test nf-1.1 {source noise only, twice the power, twice the voltage} -body {
-    meas::nf {8.948611e-10 1.2655247e-9 1.7897222e-9} 290 50
+# 4 k T Rs at 290 K and 50 ohm is 8.0077642e-19 V^2/Hz, root 8.948611e-10; the densities are the
+# circuit's own noise, taken with a noiseless source.
+test nf-1.1 {noiseless circuit, noise equal to the source's, three times the source's power} -body {
+    meas::nf {0 8.948611e-10 1.5499448e-9} 290 50
 } -match near -result {0 3.0103 6.0206}
 
 test nf-1.2 {temperature and source resistance are used} -body {
     list [meas::nf {9.10386350e-10} 300.15 50] [meas::nf {8.948611e-10} 290 100]
-} -match near -result {0 -3.0103}
+} -match near -result {3.0103 1.76091}
 
-test nf-2.1 {zero density} -body {
-    meas::nf {1e-9 0} 290 50
-} -returnCodes error -result {noise density 0 V/sqrt(Hz) is not positive}
+test nf-2.1 {negative density} -body {
+    meas::nf {1e-9 -1e-9} 290 50
+} -returnCodes error -result {noise density -1e-9 V/sqrt(Hz) is not a finite number of at least 0}
+
+test nf-2.3 {density not finite} -body {
+    meas::nf {Inf} 290 50
+} -returnCodes error -result {noise density Inf V/sqrt(Hz) is not a finite number of at least 0}
 
 test nf-2.2 {negative temperature} -body {
     meas::nf {1e-9} -290 50
@@ -644,7 +649,7 @@ test post_sparam-2.7 {unilateral at every point leaves K infinite} -body {
 proc noisetable {frequencies figures} {
     set rows {}
     foreach frequency $frequencies figure $figures {
-        lappend rows [list $frequency [expr {sqrt(4 * 1.380649e-23 * 290 * 50 * 10 ** ($figure / 10.0))}]]
+        lappend rows [list $frequency [expr {sqrt(4 * 1.380649e-23 * 290 * 50 * (10 ** ($figure / 10.0) - 1))}]]
     }
     sheet "frequency  inoise_spectrum" $rows
 }
@@ -667,11 +672,12 @@ test post_noise-1.3 {1 GHz interpolated between samples} -body {
 } -match near -result {0 {nf_high_max_db = 2.39794
 nf_high_1ghz_db = 2} {}}
 
-# ngspice noise of a bare 50 ohm source at 27 C, NF = 10 log10(300.15/290)
+# ngspice noise of a 50 ohm resistor at 27 C referred to its own EMF, taken as the circuit's noise
+# beside a noiseless 50 ohm source: NF = 10 log10(1 + 300.15/290)
 test post_noise-1.4 {ngspice output of a resistor alone} -body {
     run noise [file join $cases meas_noise_resistor]
-} -match near -result {0 {nf_high_max_db = 0.149403
-nf_high_1ghz_db = 0.149403} {}}
+} -match near -result {0 {nf_high_max_db = 3.085644
+nf_high_1ghz_db = 3.085644} {}}
 
 test post_noise-2.1 {missing file} -body {
     run noise [folder nf_missing {}]

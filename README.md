@@ -39,12 +39,17 @@ circuit and runs the model (doc/model.md). The limits are the specification's.
 The table of every row, with its limit, its value at tt and its worst corner, is the performance table
 of the datasheet (doc/datasheet.md). `make datasheet` writes it, with the operating points by corner and
 the plots, from build/signoff/lombal after that run, and `make check` fails when the committed datasheet
-and the run differ (`make datasheet-check`). Every row is met, and the stretch row iip2_high is missed
-and gates nothing.
+and the run differ (`make datasheet-check`). Every row of the locked limits is met, and the stretch row iip2_high is missed
+and gates nothing. The specification's balance row names no range, so the project's own rows
+balance_low_amplitude and balance_low_phase hold it to the low range as well; there it fails (2.59 dB
+and 11.30 degrees at ss_hot over 20 samples), and both rows stand on the pending list.
 
-The margins on nf_high (0.002 dB at ss_hot) and balance_amplitude (0.03 dB at ff_hot) are small, and
-the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the LO drive are not free. Both
-configurations end in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
+nf_high is 4.35 dB at ss_hot. The noise bench takes the source at 290 K as the row states: its source
+resistor is noiseless and meas/post_noise.tcl adds the source's 4kTR at 290 K, because ngspice 45 gives
+a resistor written with temp=16.85 the noise of 317 K at every corner. The margin on balance_amplitude
+(0.03 dB at ff_hot) is small, and the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the
+LO drive are not free. signoff/lombal.toml ends in SIGNOFF OPEN, with the two low-range balance rows
+as its only open items, and signoff/lombal_core.toml in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
 signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 800 fF of extracted wiring,
 and the locked step row on the extracted core. The three planted faults are caught: the start-up
 injector removed (startup_dead misses at every corner), the follower gate feed wired to vb_sink in
@@ -79,8 +84,8 @@ rppd without its EXTBlock layer, so layout/extblock.py adds it to the GDS with K
 `make rc` extracts the core with wire resistance as well and runs the ac and noise benches at the five
 corners (aids/lombal_rc.toml, outside CI). Its figures sit beside the capacitance-only ones in
 doc/crossings.md. With resistance every step holds its 10 dB limit, but the wiring still costs more
-than the 0.3 dB we allow against the capacitance-only run, 0.31 to 0.85 dB of gain and 0.28 to 0.45 dB
-of NF, and gain_high (13.89 dB) and nf_high (4.95 dB) miss at ss_hot. The loss sits mostly in the
+than the 0.3 dB we allow against the capacitance-only run, 0.31 to 0.85 dB of gain and 0.30 to 0.47 dB
+of NF, and gain_high (13.89 dB) and nf_high (4.81 dB) miss at ss_hot. The loss sits mostly in the
 source contacts and cuts of the array units, the input route, the CS gate wiring and the range
 switches' contacts, and stays on the pending list.
 

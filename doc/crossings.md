@@ -33,21 +33,21 @@ figures are left in build/signoff/lombal_crossings.sim.ac+sparam+noise+startup/s
 | crossing | gain_high_min_db | step_min_db | step_max_db | s11_high_max_db | s11_low_max_db | nf_high_max_db | bias_ratio_10ns | bias_ratio_10us | bias_ratio_dead |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | at least 14 | at least 10 | at most 14 | at most -8 | at most -8 | at most 4.5 | 0.95 to 1.05 | 0.95 to 1.05 | 0.95 to 1.05 |
-| ss_lowrc_cold | 15.51 | 9.39 | 10.21 | -9.89 | -11.02 | 3.45 | 1.000 | 1.000 | 1.013 |
-| ff_highrc_cold | 17.60 | 12.19 | 12.70 | -9.14 | -10.67 | 2.82 | 1.000 | 1.000 | 1.006 |
-| tt_highrc_hot | 15.18 | 10.98 | 11.67 | -8.59 | -9.59 | 4.25 | 1.000 | 1.000 | 1.016 |
-| ff_highrc_hot | 15.82 | 11.43 | 12.09 | -8.55 | -9.77 | 4.05 | 1.000 | 1.000 | 1.010 |
-| ss_lowrc_hot | 15.29 | 9.83 | 10.48 | -9.24 | -10.55 | 4.32 | 1.000 | 1.000 | 1.017 |
+| ss_lowrc_cold | 15.51 | 9.39 | 10.21 | -9.89 | -11.02 | 3.26 | 1.000 | 1.000 | 1.013 |
+| ff_highrc_cold | 17.60 | 12.19 | 12.70 | -9.14 | -10.67 | 2.61 | 1.000 | 1.000 | 1.006 |
+| tt_highrc_hot | 15.18 | 10.98 | 11.67 | -8.59 | -9.59 | 4.10 | 1.000 | 1.000 | 1.016 |
+| ff_highrc_hot | 15.82 | 11.43 | 12.09 | -8.55 | -9.77 | 3.89 | 1.000 | 1.000 | 1.010 |
+| ss_lowrc_hot | 15.29 | 9.83 | 10.48 | -9.24 | -10.55 | 4.17 | 1.000 | 1.000 | 1.017 |
 
 Gains, steps, S11 and NF are in dB. The limits are the specification's.
 
 - gain_step_min misses at the two crossings with slow devices and low resistors: 9.39 dB at
   ss_lowrc_cold and 9.83 dB at ss_lowrc_hot, both at 0.4 GHz. There the PMOS range switch has its
   highest resistance beside the lowest R1a and R2a, so the low range falls least. A wider switch would
-  close it but adds capacitance on mid_cg and mid_cs, and nf_high at ss_hot has no margin left for it.
+  close it but adds capacitance on mid_cg and mid_cs, which costs gain_high and nf_high at ss_hot.
   The misses stand on the pending list.
 - Every other row is met at every crossing: gain_high with 1.18 dB of margin at worst (tt_highrc_hot),
-  nf_high 4.32 dB at worst (ss_lowrc_hot), s11_high -8.55 dB at worst (ff_highrc_hot), K at least 28.9 and
+  nf_high 4.17 dB at worst (ss_lowrc_hot), s11_high -8.55 dB at worst (ff_highrc_hot), K at least 28.9 and
   |Delta| at most 0.83 in both ranges, and mixer_load.
 - The reference starts at every crossing, from both supply ramps and from the dead state.
 
@@ -67,19 +67,18 @@ beside it are those of the CI run of the same revision, `signoff run signoff/lom
 
 | corner | nf_high_max_db, C | nf_high_max_db, R and C | difference |
 |---|---|---|---|
-| tt | 3.54 | 3.93 | +0.38 |
-| ss_cold | 3.44 | 3.72 | +0.28 |
-| ss_hot | 4.50 | 4.95 | +0.45 |
-| ff_cold | 2.92 | 3.21 | +0.29 |
-| ff_hot | 3.97 | 4.43 | +0.45 |
+| tt | 3.36 | 3.76 | +0.40 |
+| ss_cold | 3.25 | 3.55 | +0.30 |
+| ss_hot | 4.35 | 4.81 | +0.46 |
+| ff_cold | 2.70 | 3.01 | +0.31 |
+| ff_hot | 3.81 | 4.28 | +0.47 |
 
 The resistance run stays within 0.3 dB of the capacitance-only run for the gain at no corner (ss_cold is
 0.31 dB off) and for the step at no corner. With resistance, gain_high misses at ss_hot (13.89 dB) and
-nf_high misses at ss_hot (4.95 dB against at most 4.5); the step holds its 10 dB limit at every corner.
-The noise bench was added to `make rc` in this revision. On the core as it stood before this
-revision's cascode-gate wiring it gave nf_high of 4.02,
-3.81, 5.07, 3.28 and 4.53 dB in the order of the table; the cascode gates' wiring to their decoupling,
-cut from about 42 to 12 ohm, took 0.07 to 0.12 dB off each (doc/failures.md, attempt 7). Setting one
+nf_high misses at ss_hot (4.81 dB against at most 4.5); the step holds its 10 dB limit at every corner.
+Both NF columns take the source at 290 K (a noiseless source resistor and its 4kTR added in the post
+script). The cascode gates' wiring to their decoupling, cut from about 42 to 12 ohm, took 0.07 to
+0.12 dB of NF off each corner with resistance (doc/failures.md, attempt 7). Setting one
 net's wire resistors to zero at a time in scratch copies of these runs showed where the rest sits: the
 vss return of the CS units (about 0.5 ohm from their sources to the pin, much of it in the units' own
 contacts and cuts), rf_in (about 4.3 ohm from the CG sources to the pin), vb_cg, g_cs and d_cs for the
@@ -93,7 +92,7 @@ item stands on the pending list.
 The crossing figures come from one run of `make crossings` and the resistance figures from one run of
 `make rc`, both on this revision, with the core from its Magic extraction and the other blocks from
 their schematics with estimated wire loads. The stretch row nf_1ghz was also printed at the crossings
-(2.49 to 3.77 dB) and gates nothing.
+(2.25 to 3.60 dB) and gates nothing.
 
 The previous core, before the signal-path redesign, missed gain_high at every crossing, nf_high at the
 three hot ones and gain_step_max at ff_highrc_cold (14.42 dB).

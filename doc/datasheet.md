@@ -109,7 +109,7 @@ specification's.
 | gain_step_max | at most 14 dB | 11.65 dB | 12.01 dB | ff_cold | core extracted | met |
 | s11_high | at most -8 dB | -9.19 dB | -8.60 dB | ss_hot | core extracted | met |
 | s11_low | at most -8 dB | -10.68 dB | -9.36 dB | ss_hot | core extracted | met |
-| nf_high | at most 4.5 dB | 3.54 dB | 4.50 dB | ss_hot | core extracted | met |
+| nf_high | at most 4.5 dB | 3.36 dB | 4.35 dB | ss_hot | core extracted | met |
 | balance_amplitude | at most 1.5 dB |  | 1.47 dB | ff_hot sample 4 | core extracted | met |
 | balance_phase | at most 10 deg |  | 9.40 deg | ss_cold sample 12 | core extracted | met |
 | k_high | at least 1 | 38.73 | 28.92 | ff_hot | core extracted | met |
@@ -121,20 +121,27 @@ specification's.
 | power_high | at most 25 mW | 24.18 mW | 24.18 mW | tt | core extracted | met |
 | iip3_high | at least -12 dBm | 4.04 dBm | -1.07 dBm | ff_hot | model | met |
 | model_gain | at most 1 dB | 0.00 dB | 0.02 dB | ff_hot | model | met |
-| nf_1ghz | at most 3.2 dB | 3.10 dB | 3.10 dB | tt | core extracted | met, stretch |
+| nf_1ghz | at most 3.2 dB | 2.90 dB | 2.90 dB | tt | core extracted | met, stretch |
 | iip2_high | at least 25 dBm |  | 13.69 dBm | tt sample 16 | model | missed, stretch, gates nothing |
 | mixer_load | at least 2 | 2.00 | 2.00 | tt | core extracted | met |
 | model_gain_high | at least 14 dB | 16.54 dB | 14.48 dB | ss_hot | model | met |
 | startup_dead | 0.95 to 1.05 | 1.01 | 1.02 | ss_hot | core extracted | met |
+| balance_low_amplitude | at most 1.5 dB |  | 2.59 dB | ss_hot sample 12 | core extracted | missed, pending |
+| balance_low_phase | at most 10 deg |  | 11.30 deg | ss_hot sample 3 | core extracted | missed, pending |
 
-Written by scripts/datasheet.tcl from build/signoff/lombal, a run of signoff 1.6c with the verdict PASS.
+Written by scripts/datasheet.tcl from build/signoff/lombal, a run of signoff 1.6c with the verdict OPEN.
 Every figure is rounded to two decimals. The tt column gives the value at tt without mismatch, so it is
 blank for a row judged on mismatch samples alone. Worst, where and status are as signoff judged the row.
-The rows mixer_load, model_gain_high and startup_dead are the project's own, beyond the specification.
+The rows mixer_load, model_gain_high, startup_dead, balance_low_amplitude and balance_low_phase are the
+project's own, outside the locked limits.
 
 <!-- end of performance table -->
 
-nf_high holds with 0.002 dB to spare at ss_hot (4.498 dB) and balance_amplitude with 0.03 dB at ff_hot. iip3_high
+nf_high is 4.35 dB at ss_hot, with the source at 290 K: the noise bench's source resistor is noiseless
+and its 4kTR at 290 K is added in the post script. balance_amplitude and balance_phase judge the
+specification's balance row in the high range, with 0.03 dB to spare at ff_hot. The row names no range,
+and balance_low_amplitude and balance_low_phase hold it to the low range, where it fails: 2.59 dB and
+11.30 degrees at ss_hot. iip3_high
 is a model figure. The transistor two-tone of `make twotone` gives 4.78 dBm at tt on this revision against
 the model's 4.04 dBm, and the same bench at the other corners puts the model 0.42 to 0.50 dB from the
 transistors, -1.54 dBm on the transistors at ff_hot (doc/model.md).
@@ -189,11 +196,13 @@ supply, bias, range pin or baseband nodes.
 
 ## Open
 
+- The low range fails the balance row: its outputs are 2.59 dB and 11.30 degrees apart at ss_hot in the
+  worst of 20 mismatch samples, against 1.5 dB and 10 degrees (balance_low rows above).
 - The range step misses 10 dB at the two crossings of slow devices with low resistors (9.39 dB at
   ss_lowrc_cold), outside the locked corners (doc/crossings.md).
 - With the core's wire resistance extracted as well, gain falls 0.31 to 0.85 dB and the step 0.31 to
-  0.71 dB below the figures above, NF rises 0.28 to 0.45 dB, and gain_high (13.89 dB) and nf_high
-  (4.95 dB) miss at ss_hot (`make rc`, doc/crossings.md). CI extracts capacitance only.
+  0.71 dB below the figures above, NF rises 0.30 to 0.47 dB, and gain_high (13.89 dB) and nf_high
+  (4.81 dB) miss at ss_hot (`make rc`, doc/crossings.md). CI extracts capacitance only.
 - Only the core is drawn. The model covers the high range alone.
 - The outputs take 0.44 to 0.79 us after a range change to return within 5 mV of their operating point
   (operating points above), longer than the function bench waits before its low-range reading.

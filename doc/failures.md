@@ -336,3 +336,14 @@ When the load segments short, the follower gates step with out_cg and out_cs, an
 shared vb_sf node through the two gate-feed resistors, which recovers with a time constant of about
 140 ns. Not fixed: the function rows judge the high range only. The function bench now times the return
 of both outputs to within 5 mV after each edge, and the datasheet gives it per corner.
+
+# Balance and noise benches
+
+## Noise source at 317 K
+The noise bench wrote its 50 ohm source resistor with temp=16.85 to sit at 290 K, and read NF as the
+input-referred noise over 4kT Rs at 290 K. A lone 50 ohm resistor with temp=16.85 in ngspice 45 makes
+the noise of 317 K at 27 C and at 85 C alike (a scratch .noise deck of the resistor alone), so nf_high
+read about 0.15 dB high: 4.498 dB at ss_hot, where the source at 290 K gives 4.352 dB on the same core
+(`signoff sim signoff/lombal.toml noise --corner ss_hot`). The source resistor in the noise bench is
+now noiseless (noisy=0) and the post script adds the source's 4kT Rs at 290 K: F = 1 + v_n^2 / (4kT Rs).
+Every NF figure in this file above this entry was read with the 317 K source.

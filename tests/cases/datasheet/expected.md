@@ -18,7 +18,7 @@ The figures are from the sign-off run.
 Written by scripts/datasheet.tcl from run, a run of signoff 1.6c with the verdict OPEN. Every figure is
 rounded to two decimals. The tt column gives the value at tt without mismatch, so it is blank for a row
 judged on mismatch samples alone. Worst, where and status are as signoff judged the row. The row
-mixer_load is the project's own, beyond the specification.
+mixer_load is the project's own, outside the locked limits.
 
 <!-- end of performance table -->
 
