@@ -253,43 +253,44 @@ C {lab_pin.sym} 220 1900 0 1 {name=lsw9 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 180 1930 0 0 {name=lsw10 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 220 1960 0 1 {name=lsw11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1930 0 1 {name=lsw12 sig_type=std_logic lab=vdd}
-T {second stage drives the 228 um of switch gates} 240 1880 0 0 0.2 0.2 {}
+T {second stage drives the 255 um of switch gates} 240 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2080 0 0 {name=MI2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2050 0 1 {name=lsw13 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 180 2080 0 0 {name=lsw14 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 220 2110 0 1 {name=lsw15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2080 0 1 {name=lsw16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=48u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1930 0 0 {name=MSW1 l=0.13u w=51u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1900 0 1 {name=lsw17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 1930 0 0 {name=lsw18 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 520 1960 0 1 {name=lsw19 sig_type=std_logic lab=mid_cg}
 C {lab_pin.sym} 520 1930 0 1 {name=lsw20 sig_type=std_logic lab=vdd}
-T {shorts R1b in the low range: 48 um keeps the step over 10.5 dB at ss_hot, while its drain on mid_cg stays about 25 fF} 540 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=180u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shorts R1b in the low range: 51 um puts about 40% of the low-range load in PMOS channel, as MSW2 does on out_cs, and holds the step over 10.5 dB at the corners; its drain on mid_cg is its cost in the high range} 540 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1930 0 0 {name=MSW2 l=0.13u w=204u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1900 0 1 {name=lsw21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 1930 0 0 {name=lsw22 sig_type=std_logic lab=hi_buf}
 C {lab_pin.sym} 720 1960 0 1 {name=lsw23 sig_type=std_logic lab=mid_cs}
 C {lab_pin.sym} 720 1930 0 1 {name=lsw24 sig_type=std_logic lab=vdd}
-T {shorts R2b: 3.75x MSW1; the two are sized together to centre the step over the corners} 740 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2230 0 0 {name=CT1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+T {shorts R2b: 4x MSW1 in the same 3.4 um fingers, so that both branches keep the same share of PMOS channel in their low-range loads and their ratio holds over the corners} 740 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2230 0 0 {name=CT1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2200 0 1 {name=lsw25 sig_type=std_logic lab=out_cg}
 C {lab_pin.sym} 500 2260 0 1 {name=lsw26 sig_type=std_logic lab=ct_cg}
-T {Ct 0.8 pF: lowers the low-range pole toward the high range's, so the step holds its value up to 2.5 GHz; off, it adds only the switch's drain through its plate} 540 2180 0 0 0.2 0.2 {}
+T {Ct1 0.5 pF: sets the low-range out_cg pole near its high-range one, as Ct2 does on out_cs, so that the branches keep their ratio and phase at 1 GHz and the step stays flat to 2.5 GHz; off, it adds only the switch's drain through its plate} 540 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2380 0 0 {name=MCT1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2350 0 1 {name=lsw27 sig_type=std_logic lab=ct_cg}
 C {lab_pin.sym} 480 2380 0 0 {name=lsw28 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 520 2410 0 1 {name=lsw29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 2380 0 1 {name=lsw30 sig_type=std_logic lab=vss}
-T {grounds Ct in the low range, Ron about 50 ohm beside the 0.8 pF; 12 um keeps its off drain, seen through Ct, near 8 fF in the high range} 540 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2230 0 0 {name=CT2 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+T {grounds Ct1 in the low range, Ron about 50 ohm; 12 um keeps its off drain, seen through Ct1, near 8 fF in the high range} 540 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2230 0 0 {name=CT2 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2200 0 1 {name=lsw31 sig_type=std_logic lab=out_cs}
 C {lab_pin.sym} 700 2260 0 1 {name=lsw32 sig_type=std_logic lab=ct_cs}
-T {same on out_cs} 740 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2380 0 0 {name=MCT2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ct2 1.3 pF: out_cs has a quarter of the out_cg load in either range, so its trim is 2.6 times Ct1 to keep the two low-range time constants in their high-range ratio} 740 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2380 0 0 {name=MCT2 l=0.13u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2350 0 1 {name=lsw33 sig_type=std_logic lab=ct_cs}
 C {lab_pin.sym} 680 2380 0 0 {name=lsw34 sig_type=std_logic lab=hi_n}
 C {lab_pin.sym} 720 2410 0 1 {name=lsw35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 2380 0 1 {name=lsw36 sig_type=std_logic lab=vss}
+T {grounds Ct2 in the low range: 18 um, Ron about 35 ohm, keeps Ct2 a capacitor up to 2.5 GHz (Ron Ct2 about 45 ps) so that the step holds at ss_hot there} 740 2330 0 0 0.2 0.2 {}
 T {HEADROOM RELIEF} 0 2530 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPR1 l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 1 {name=lpr1a sig_type=std_logic lab=vdd}

@@ -42,7 +42,7 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
    * - R4
      - The high range rolls off at 2.7 to 3.7 GHz and the low range does not, so the step at 2.5 GHz falls to 7 to 9.6 dB.
      - fatal
-     - Trim capacitors Ct (0.4 pF cap_cmim) are grounded onto out_cg and out_cs by NMOS switches in the low range. The switch capacitances were counted, and the range switches were sized down after they showed in the 2.5 GHz gain.
+     - Trim capacitors (cap_cmim, 0.5 pF on out_cg and 1.3 pF on out_cs) are grounded by NMOS switches in the low range. The switch capacitances were counted, and the range switches were sized down after they showed in the 2.5 GHz gain.
      - ``ac`` step_min_db and step_max_db at every corner.
    * - R5
      - A 28 mS follower into a 20 um switch and 5 pF loses 4.5 to 6.2 dB, so the high-range gain falls under 14 dB at ss_hot.
@@ -102,7 +102,7 @@ loads, at tt, in ``signoff run signoff/lombal.toml``. Sizing runs were scratch d
    * - R15
      - The low range rests on R1a in series with the PMOS on-resistance, so the switch sets much of the step (10.07 dB at ss_hot).
      - serious
-     - A shunt low-range string through the switch left the spread over corners unchanged, because the spread comes from the high-range CG gain losing ro at the hot corners. The switches are now 60 and 210 um, which centres the step at 10.33 to 13.66 dB over the five corners with the core extracted (``signoff run signoff/lombal.toml``).
+     - A shunt low-range string through the switch left the spread over corners unchanged, because the spread comes from the high-range CG gain losing ro at the hot corners. Switches of 60 and 210 um then centred the step at 10.33 to 13.66 dB over the five corners with the core extracted; R38 and D4 give the present sizes.
      - ``ac`` step_min_db and step_max_db at every corner.
    * - R16
      - out_cg carries the dominant pole, so the CG branch runs 0.96 dB below the CS branch at 1.45 GHz (1.7 dB at ss_hot), and mismatch has too little of the 1.5 dB left.
@@ -165,7 +165,8 @@ to 17 units (doc/failures.md gives each step).
   a 360 um cascode. No source on out_cg, where its noise costs six to nine times more (R36).
 - CS replica and cascode replica from four unit instances each.
 - The range switch stays as PMOS across the upper segments (48 um and 180 um) with 0.8 pF trim
-  capacitors. A DC-blocked rsil shunt to vss (R38) was not taken: on out_cs it would be about 30 ohm
+  capacitors; after the review the low-range balance set them at 51 and 204 um with trims of 0.5 and
+  1.3 pF (D4). A DC-blocked rsil shunt to vss (R38) was not taken: on out_cs it would be about 30 ohm
   and need 13 to 30 pF of blocking capacitance, whose bottom plate and switch drain would put about
   300 fF on out_cs in the high range.
 - The core redrawn with links on the layer of the rsil heads, via arrays and current-density widths,
@@ -191,7 +192,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R24
      - Each link between rsil units passed one Via2 cut at each end, about 18 ohm on a 27.5 ohm unit. With resistance extracted, gain_high fell from 13.42 to 10.13 dB and the step from 11.36 to 6.74 dB at tt.
      - fatal
-     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. out_cs is read at the R2a plate and the low-range current leaves the R2a and mid_cg plates through via arrays. The cascode's gate strap is fed from both ends over a 3 um bus, which cut the gates' resistance to their decoupling from about 42 to 12 ohm and nf_high with resistance by 0.07 to 0.12 dB. The wiring still costs 0.31 to 0.85 dB of gain, 0.31 to 0.71 dB of step and 0.30 to 0.47 dB of NF against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list; with resistance the step holds its limit at every corner, and gain_high (13.89 dB) and nf_high (4.81 dB) miss at ss_hot.
+     - Links on the layer that the rsil head carries, via arrays wherever a layer changes. ``make rc`` extracts resistance and capacitance and runs the ac bench at five corners. out_cs is read at the R2a plate and the low-range current leaves the R2a and mid_cg plates through via arrays. The cascode's gate strap is fed from both ends over a 3 um bus, which cut the gates' resistance to their decoupling from about 42 to 12 ohm and nf_high with resistance by 0.07 to 0.12 dB. The wiring still costs 0.32 to 0.85 dB of gain, 0.38 to 0.77 dB of step and 0.30 to 0.48 dB of NF against the capacitance-only run, more than the 0.3 dB allowed, and stands on the pending list; with resistance the step holds its limit at every corner, and gain_high (13.81 dB) and nf_high (4.84 dB) miss at ss_hot.
      - ``make rc`` (ac and noise) against the CI run (doc/crossings.md).
    * - R25
      - One 5 um replica device set vb_cs for all 16 CS units and gave about 85% of the amplitude-balance variance.
@@ -226,7 +227,7 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R31
      - The CG branch fell 4.6 dB from 0.4 to 2.5 GHz; out_cg carried about 240 fF.
      - serious
-     - Mixer switches of 4 um, a 48 um range switch on mid_cg, a 12 um trim switch behind a 0.8 pF plate, followers without body effect. ``make oppoint`` prints each load node's capacitance by contributor; out_cg still carries 224 to 232 fF on the schematic (D2), and gain_high is met at every corner on the extracted core, 14.48 dB worst (ss_hot).
+     - Mixer switches of 4 um, a 51 um range switch on mid_cg, a 12 um trim switch behind a 0.5 pF plate, followers without body effect. ``make oppoint`` prints each load node's capacitance by contributor; out_cg still carries 224 to 232 fF on the schematic (D2), and gain_high is met at every corner on the extracted core, 14.40 dB worst (ss_hot).
      - ``ac`` gain_high; ``make oppoint``.
    * - R32
      - The datasheet claims more for the model than it covers and leaves out operating conditions.
@@ -261,12 +262,12 @@ wiring capacitance added node by node where they say so; they are not kept.
    * - R38
      - The 60 um PMOS in series with a 55 ohm segment did not track rsil, so the step spread 10.3 to 13.7 dB and reached 14.4 dB at a crossing.
      - serious
-     - Switches of 48 and 180 um with 0.8 pF trims hold the step at 10.48 to 12.02 dB over the corners on the extracted core. The step misses at two crossings (9.39 dB at ss_lowrc_cold), where the switch is slowest beside the lowest loads, and stands on the pending list. The shunt form was not taken (see the plan above).
+     - Switches of 51 and 204 um with trims of 0.5 and 1.3 pF hold the step at 10.64 to 11.86 dB over the corners on the extracted core. The step misses at one crossing (9.70 dB at ss_lowrc_cold), where the switch is slowest beside the lowest loads, and stands on the pending list. The shunt form was not taken (see the plan above).
      - step rows at five corners; ``make crossings``.
    * - R39
      - Even with every lever of the plan, NF stays about 0.2 dB over 4.5 dB at ss_hot once the drawn core's penalty is added.
      - serious
-     - Closed on the extracted core with wiring capacitance: 4.35 dB at ss_hot with the source at 290 K (D1). With wire resistance as well it is 4.81 dB there (R24).
+     - Closed on the extracted core with wiring capacitance: 4.37 dB at ss_hot with the source at 290 K (D1). With wire resistance as well it is 4.84 dB there (R24).
      - ``nf_high`` at ss_hot on the extracted core.
    * - R40
      - 8 um switches with a follower output 0.15 V higher leave the switches under 0.2 V of overdrive at ss_hot.
@@ -295,7 +296,7 @@ they name another run.
    * - D1
      - With the drawing's wiring added, the plan's own figures miss gain_high (13.58 dB) and nf_high (4.68 dB) at ss_hot: the schematic leaves 0.57 dB of gain and 0.23 dB of NF margin, and the wiring costs about 1 dB and 0.4 dB.
      - fatal
-     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.48 dB and nf_high 4.35 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
+     - The wiring was added to the schematic node by node while sizing, and the levers went where it cost most: out_cs taken off the current path, followers in isolated p-wells (0.7 dB of gain), follower current 1.2 times, sinks at L 0.7 um, RB 270 ohm. On the extracted core gain_high is 14.40 dB and nf_high 4.37 dB at ss_hot. Power at tt is 24.2 mW against the 22 mW planned.
      - ``ac`` and ``noise`` at ss_hot on the extracted core; ``signoff extract``.
    * - D2
      - out_cg and out_cs differ in time constant by a factor of two (128 and 63 ps at ss_hot), so the branches part by about 17 degrees at 1 GHz and the CG noise cancels less at 2.5 GHz.
@@ -305,17 +306,17 @@ they name another run.
    * - D3
      - gm_cs R2 and Gin_cg R1 differ at low frequency, and the branches balance at 1 GHz only through the slower out_cg pole; at fast corners the imbalance reaches 2 dB before mismatch.
      - serious
-     - Nominal imbalance at 1 GHz on the schematic runs from -1.14 dB at ff_hot to +0.12 dB at ss_cold (``make oppoint``); at ff_hot it comes from the CG's Vds, so R1 went to 17 units. The worst of 20 samples is 1.47 dB at ff_hot, within the row by 0.03 dB.
+     - Nominal imbalance at 1 GHz on the schematic runs from -1.14 dB at ff_hot to +0.12 dB at ss_cold (``make oppoint``); at ff_hot it comes from the CG's Vds, so R1 went to 17 units. The worst of 20 samples is 1.43 dB at ff_hot, within the row by 0.07 dB.
      - ``balance_amplitude`` at five corners.
    * - D4
      - R1a/R1 and R2a/R2 are not in the same ratio, and the two switches not in the load ratio, so the low range is about 3 dB less balanced than the high range.
      - serious
-     - Not fixed. The own rows balance_low_amplitude and balance_low_phase hold the balance row to the low range and miss: 2.59 dB and 11.30 degrees at ss_hot over 20 samples (pending list).
-     - ``balance_low`` rows at five corners.
+     - Ct1 0.5 pF and Ct2 1.3 pF set each node's low-range time constant near its high-range one; switches of 51 and 204 um leave each branch about 40% PMOS channel. Low range 0.71 dB and 3.72 degrees at worst (2.59 dB, 11.30 degrees before).
+     - ``balance_low`` rows at five corners over 20 samples.
    * - D5
      - About half of the low-range load is PMOS channel, which does not track rsil, so the step moves with every ohm of wiring and every corner.
      - serious
-     - Partly. Trims of 0.8 pF flatten the step over frequency and it holds 10.48 to 12.02 dB at the corners, but it misses at the two slow-device, low-resistor crossings and loses 0.3 to 0.7 dB to wiring resistance (pending list).
+     - Partly. The trims flatten the step over frequency and it holds 10.64 to 11.86 dB at the corners, but it misses at the slow-device, low-resistor crossing at -40 C and loses 0.4 to 0.8 dB to wiring resistance (pending list).
      - step rows; ``make crossings``; ``make rc``.
    * - D6
      - The PMOS sources on out_cs sit in triode, with Vsd about 0.3 V against a Vdsat near 0.4 V.

@@ -23,14 +23,17 @@ set rg_w         0.5     ;# XRG, rppd
 set rg_l         39
 set cc2_size     68      ;# XCC2
 set cdec_size    40      ;# XCDCG and XCDCASC
-set ct_size      23      ;# XCT1 and XCT2
+set ct1_size     18      ;# XCT1
+set ct2_size     29      ;# XCT2
 set crel_size    20      ;# XCDREL
-set sw1_w        48      ;# XMSW1
-set sw1_nf       16
-set sw2_w        180     ;# XMSW2
+set sw1_w        51      ;# XMSW1
+set sw1_nf       15
+set sw2_w        204     ;# XMSW2
 set sw2_nf       60
-set mct_w        12      ;# XMCT1 and XMCT2
+set mct_w        12      ;# XMCT1
 set mct_nf       3
+set mct2_w       18      ;# XMCT2
+set mct2_nf      6
 set mpr_units    2       ;# XMPR units, drawn as one device of all their fingers
 set mpr_w        8       ;# each unit
 set mpr_nf       2
@@ -862,14 +865,15 @@ vstack $out_cg_x $bus_y(out_cg) 4 5 $i_r1
 lappend bus_span(out_cg) $out_cg_x
 
 # Ct1 and its switch, left of the array
-set ct_half [expr {$ct_size / 2.0 + 0.6}]
+set ct_half [expr {$ct1_size / 2.0 + 0.6}]
 set mct_fw [expr {double($mct_w) / $mct_nf}]
 set mct_hx [expr {$mct_nf * 0.255 + 0.69}]
 set mct_hy [expr {$mct_fw / 2.0 + 0.77}]
 set mct_reach [grid [expr {0.75 * $mct_nf * 0.255}]]
 set ct1_x [expr {$ring(left) - 1.2 - $ct_half}]
-set ct1_y [expr {$array_y + 2.0 + $ct_half}]
-cap ct1 $ct1_x $ct1_y $ct_size
+# Its top edge stays 4.2 um above the out_cg bus, which lands on its top plate.
+set ct1_y [expr {$bus_y(out_cg) + 4.2 - $ct_half}]
+cap ct1 $ct1_x $ct1_y $ct1_size
 set ct1_tap [expr {$ct1_x + $ct_half + 1.0}]
 wire metal5 0.3 $out_cg_x $bus_y(out_cg) $ct1_tap $bus_y(out_cg)
 vstack $ct1_tap $bus_y(out_cg) 5 6
@@ -1033,13 +1037,19 @@ vstack $crel_tab_x $rail_y(1) 5 6
 lappend top_stacks $crel_tab_x
 
 # Ct2 and its switch right of rf_in, reached from the cascode line
+set ct_half [expr {$ct2_size / 2.0 + 0.6}]
 set ct2_x [expr {$rf_in_x + $rf_in_w / 2.0 + 1.5 + $ct_half}]
 set ct2_y [expr {$array_y + 4.0 + $ct_half}]
-cap ct2 $ct2_x $ct2_y $ct_size
+cap ct2 $ct2_x $ct2_y $ct2_size
 set ct2_link [expr {$ct2_x - $ct_half + 2.0}]
 wire metal6 1.64 [expr {[lindex $drain_xs 0] - 0.82}] $drain_y [expr {$ct2_link + 0.82}] $drain_y
 wire metal6 1.64 $ct2_link $drain_y $ct2_link [expr {$ct2_y - $ct_half + 2.0}]
 set ct2_bottom [expr {$ct2_y - $ct_half}]
+# XMCT2 has fingers of its own; the trim-switch sizes below are now its.
+set mct_fw [expr {double($mct2_w) / $mct2_nf}]
+set mct_nf $mct2_nf
+set mct_hy [expr {$mct_fw / 2.0 + 0.77}]
+set mct_reach [grid [expr {0.75 * $mct_nf * 0.255}]]
 set mct2_y [expr {$ct2_bottom - 1.5 - $mct_hy}]
 mos mct2 sg13_lv_nmos $ct2_x $mct2_y $mct_fw $mct_nf $switch_l
 lassign [mos_straps $ct2_x $mct2_y $mct_fw $mct_nf upper bottom 1] mct2_drain mct2_source mct2_gate

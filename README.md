@@ -5,7 +5,7 @@ its 1.2 V MOS devices only. It takes a single-ended 50 ohm input from 0.4 to 2.5
 side of a passive double-balanced I/Q mixer differentially, with no transformer. A common-gate (CG) stage
 matches the input. A cascoded common-source (CS) stage on the same node has four times the CG
 transconductance and a fifth of its load, so the CG channel noise reaches both outputs in phase and
-cancels in the differential output. A static pin selects a high range and a range 10.5 to 12.0 dB
+cancels in the differential output. A static pin selects a high range and a range 10.6 to 11.9 dB
 lower, and the input match holds in both. The core with its range switch is drawn in Magic. A
 Verilog-A model of the high range serves system simulation.
 
@@ -41,16 +41,18 @@ of the datasheet (doc/datasheet.md). `make datasheet` writes it, with the operat
 the plots, from build/signoff/lombal after that run, and `make check` fails when the committed datasheet
 and the run differ (`make datasheet-check`). Every row of the locked limits is met, and the stretch row iip2_high is missed
 and gates nothing. The specification's balance row names no range, so the project's own rows
-balance_low_amplitude and balance_low_phase hold it to the low range as well; there it fails (2.59 dB
-and 11.30 degrees at ss_hot over 20 samples), and both rows stand on the pending list.
+balance_low_amplitude and balance_low_phase hold it to the low range as well, where the outputs are at
+most 0.71 dB (tt) and 3.72 degrees (ss_hot) apart over 20 samples. The low range keeps the high range's
+branch ratio because each trim capacitor sets its node's low-range time constant near its high-range
+one (Ct2 is 2.6 times Ct1, as out_cs has about a quarter of out_cg's load in either range) and the two
+range switches leave the same share, about 40%, of PMOS channel in each branch's low-range load.
 
-nf_high is 4.35 dB at ss_hot. The noise bench takes the source at 290 K as the row states: its source
+nf_high is 4.37 dB at ss_hot. The noise bench takes the source at 290 K as the row states: its source
 resistor is noiseless and meas/post_noise.tcl adds the source's 4kTR at 290 K, because ngspice 45 gives
 a resistor written with temp=16.85 the noise of 317 K at every corner. The margin on balance_amplitude
-(0.03 dB at ff_hot) is small, and the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the
-LO drive are not free. signoff/lombal.toml ends in SIGNOFF OPEN, with the two low-range balance rows
-as its only open items, and signoff/lombal_core.toml in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
-signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 800 fF of extracted wiring,
+(0.07 dB at ff_hot) is small, and the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the
+LO drive are not free. Both configurations end in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
+signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 809 fF of extracted wiring,
 and the locked step row on the extracted core. The three planted faults are caught: the start-up
 injector removed (startup_dead misses at every corner), the follower gate feed wired to vb_sink in
 place of vb_sf (the model fitted on that circuit misses the own row model_gain_high at every corner), and one CS drain strap left off in
@@ -77,15 +79,15 @@ top edge, so that the spine carries only the cascode's signal current. The low-r
 the R2a and mid_cg plates through via arrays from Metal1 to Metal4, and the vss return is doubled on
 Metal5 over the array. The cascode's gate strap is fed from both ends by a 3 um bus to its
 decoupling. Every pin is on the block edge. The core's extraction in `signoff run
-signoff/lombal_core.toml` gives 33 fF of wiring on out_cg, 92 fF on out_cs, 130 fF on g_cs, 153 fF on
+signoff/lombal_core.toml` gives 33 fF of wiring on out_cg, 93 fF on out_cs, 130 fF on g_cs, 153 fF on
 d_cs and 62 fF on rf_in. Magic writes the
 rppd without its EXTBlock layer, so layout/extblock.py adds it to the GDS with KLayout.
 
 `make rc` extracts the core with wire resistance as well and runs the ac and noise benches at the five
 corners (aids/lombal_rc.toml, outside CI). Its figures sit beside the capacitance-only ones in
 doc/crossings.md. With resistance every step holds its 10 dB limit, but the wiring still costs more
-than the 0.3 dB we allow against the capacitance-only run, 0.31 to 0.85 dB of gain and 0.30 to 0.47 dB
-of NF, and gain_high (13.89 dB) and nf_high (4.81 dB) miss at ss_hot. The loss sits mostly in the
+than the 0.3 dB we allow against the capacitance-only run, 0.32 to 0.85 dB of gain and 0.30 to 0.48 dB
+of NF, and gain_high (13.81 dB) and nf_high (4.84 dB) miss at ss_hot. The loss sits mostly in the
 source contacts and cuts of the array units, the input route, the CS gate wiring and the range
 switches' contacts, and stays on the pending list.
 

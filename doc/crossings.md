@@ -33,21 +33,21 @@ figures are left in build/signoff/lombal_crossings.sim.ac+sparam+noise+startup/s
 | crossing | gain_high_min_db | step_min_db | step_max_db | s11_high_max_db | s11_low_max_db | nf_high_max_db | bias_ratio_10ns | bias_ratio_10us | bias_ratio_dead |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | at least 14 | at least 10 | at most 14 | at most -8 | at most -8 | at most 4.5 | 0.95 to 1.05 | 0.95 to 1.05 | 0.95 to 1.05 |
-| ss_lowrc_cold | 15.51 | 9.39 | 10.21 | -9.89 | -11.02 | 3.26 | 1.000 | 1.000 | 1.013 |
-| ff_highrc_cold | 17.60 | 12.19 | 12.70 | -9.14 | -10.67 | 2.61 | 1.000 | 1.000 | 1.006 |
-| tt_highrc_hot | 15.18 | 10.98 | 11.67 | -8.59 | -9.59 | 4.10 | 1.000 | 1.000 | 1.016 |
-| ff_highrc_hot | 15.82 | 11.43 | 12.09 | -8.55 | -9.77 | 3.89 | 1.000 | 1.000 | 1.010 |
-| ss_lowrc_hot | 15.29 | 9.83 | 10.48 | -9.24 | -10.55 | 4.17 | 1.000 | 1.000 | 1.017 |
+| ss_lowrc_cold | 15.50 | 9.70 | 10.13 | -9.90 | -11.02 | 3.26 | 1.000 | 1.000 | 1.013 |
+| ff_highrc_cold | 17.56 | 12.37 | 12.49 | -9.15 | -10.68 | 2.61 | 1.000 | 1.000 | 1.006 |
+| tt_highrc_hot | 15.11 | 10.98 | 11.48 | -8.59 | -9.53 | 4.12 | 1.000 | 1.000 | 1.017 |
+| ff_highrc_hot | 15.75 | 11.38 | 11.88 | -8.55 | -9.72 | 3.90 | 1.000 | 1.000 | 1.010 |
+| ss_lowrc_hot | 15.23 | 10.07 | 10.36 | -9.25 | -10.50 | 4.18 | 1.000 | 1.000 | 1.017 |
 
 Gains, steps, S11 and NF are in dB. The limits are the specification's.
 
-- gain_step_min misses at the two crossings with slow devices and low resistors: 9.39 dB at
-  ss_lowrc_cold and 9.83 dB at ss_lowrc_hot, both at 0.4 GHz. There the PMOS range switch has its
-  highest resistance beside the lowest R1a and R2a, so the low range falls least. A wider switch would
-  close it but adds capacitance on mid_cg and mid_cs, which costs gain_high and nf_high at ss_hot.
-  The misses stand on the pending list.
-- Every other row is met at every crossing: gain_high with 1.18 dB of margin at worst (tt_highrc_hot),
-  nf_high 4.17 dB at worst (ss_lowrc_hot), s11_high -8.55 dB at worst (ff_highrc_hot), K at least 28.9 and
+- gain_step_min misses at the crossing of slow devices and low resistors at -40 C: 9.70 dB at
+  ss_lowrc_cold, at 0.4 GHz, and holds at ss_lowrc_hot with 10.07 dB. There the PMOS range switch has
+  its highest resistance beside the lowest R1a and R2a, so the low range falls least. A wider switch
+  would close it but adds capacitance on mid_cg and mid_cs, which costs gain_high and nf_high at
+  ss_hot. The miss stands on the pending list.
+- Every other row is met at every crossing: gain_high with 1.11 dB of margin at worst (tt_highrc_hot),
+  nf_high 4.18 dB at worst (ss_lowrc_hot), s11_high -8.55 dB at worst (ff_highrc_hot), K at least 29.0 and
   |Delta| at most 0.83 in both ranges, and mixer_load.
 - The reference starts at every crossing, from both supply ramps and from the dead state.
 
@@ -59,23 +59,23 @@ beside it are those of the CI run of the same revision, `signoff run signoff/lom
 
 | corner | gain_high_min_db, C | gain_high_min_db, R and C | difference | step_min_db, C | step_min_db, R and C | difference |
 |---|---|---|---|---|---|---|
-| tt | 16.55 | 15.92 | -0.62 | 11.07 | 10.57 | -0.50 |
-| ss_cold | 15.13 | 14.82 | -0.31 | 10.48 | 10.17 | -0.31 |
-| ss_hot | 14.48 | 13.89 | -0.59 | 10.58 | 10.12 | -0.46 |
-| ff_cold | 17.83 | 17.47 | -0.37 | 11.33 | 10.63 | -0.71 |
-| ff_hot | 16.49 | 15.64 | -0.85 | 10.58 | 10.04 | -0.54 |
+| tt | 16.49 | 15.87 | -0.63 | 11.28 | 10.73 | -0.56 |
+| ss_cold | 15.09 | 14.77 | -0.32 | 10.71 | 10.32 | -0.38 |
+| ss_hot | 14.40 | 13.81 | -0.60 | 10.64 | 10.23 | -0.41 |
+| ff_cold | 17.83 | 17.43 | -0.40 | 11.58 | 10.81 | -0.77 |
+| ff_hot | 16.43 | 15.58 | -0.85 | 10.79 | 10.20 | -0.59 |
 
 | corner | nf_high_max_db, C | nf_high_max_db, R and C | difference |
 |---|---|---|---|
-| tt | 3.36 | 3.76 | +0.40 |
-| ss_cold | 3.25 | 3.55 | +0.30 |
-| ss_hot | 4.35 | 4.81 | +0.46 |
-| ff_cold | 2.70 | 3.01 | +0.31 |
-| ff_hot | 3.81 | 4.28 | +0.47 |
+| tt | 3.37 | 3.77 | +0.40 |
+| ss_cold | 3.26 | 3.57 | +0.30 |
+| ss_hot | 4.37 | 4.84 | +0.47 |
+| ff_cold | 2.71 | 3.02 | +0.31 |
+| ff_hot | 3.82 | 4.29 | +0.48 |
 
 The resistance run stays within 0.3 dB of the capacitance-only run for the gain at no corner (ss_cold is
-0.31 dB off) and for the step at no corner. With resistance, gain_high misses at ss_hot (13.89 dB) and
-nf_high misses at ss_hot (4.81 dB against at most 4.5); the step holds its 10 dB limit at every corner.
+0.32 dB off) and for the step at no corner. With resistance, gain_high misses at ss_hot (13.81 dB) and
+nf_high misses at ss_hot (4.84 dB against at most 4.5); the step holds its 10 dB limit at every corner.
 Both NF columns take the source at 290 K (a noiseless source resistor and its 4kTR added in the post
 script). The cascode gates' wiring to their decoupling, cut from about 42 to 12 ohm, took 0.07 to
 0.12 dB of NF off each corner with resistance (doc/failures.md, attempt 7). Setting one

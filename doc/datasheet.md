@@ -5,7 +5,7 @@ kit's 1.2 V MOS devices only. It takes a single-ended 50 ohm input from 0.4 to 2
 and bondwire and drives the RF side of a passive double-balanced I/Q mixer differentially, with no
 transformer. A common-gate stage matches the input, and a cascoded common-source stage with four times its
 transconductance and about a fifth of its load cancels the CG channel noise in the differential output. A
-static pin selects a high range and a range 10.5 to 12.0 dB lower over the corners, with the input matched in both. The
+static pin selects a high range and a range 10.6 to 11.9 dB lower over the corners, with the input matched in both. The
 balun core with its range switch is drawn; the bias, followers and mixer are delivered as schematics.
 
 ## Block diagram
@@ -75,11 +75,11 @@ The receiver designer sets the following around the IP:
 
 | corner | supply | temperature | rf_in DC | out_p, out_n DC | mixer switch on | follower output | settling, high to low range | settling, low to high range |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.2 V | 27 C | 0.265 V | 0.386 V | 454 ohm | 19.0 ohm | 582 ns | 658 ns |
-| ss_cold | 1.08 V | -40 C | 0.180 V | 0.252 V | 515 ohm | 21.4 ohm | 576 ns | 616 ns |
-| ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 757 ohm | 26.9 ohm | 685 ns | 788 ns |
-| ff_cold | 1.32 V | -40 C | 0.299 V | 0.424 V | 295 ohm | 12.8 ohm | 447 ns | 502 ns |
-| ff_hot | 1.08 V | 85 C | 0.291 V | 0.405 V | 650 ohm | 18.7 ohm | 443 ns | 545 ns |
+| tt | 1.2 V | 27 C | 0.265 V | 0.386 V | 454 ohm | 19.0 ohm | 583 ns | 659 ns |
+| ss_cold | 1.08 V | -40 C | 0.180 V | 0.252 V | 515 ohm | 21.4 ohm | 577 ns | 619 ns |
+| ss_hot | 1.08 V | 85 C | 0.230 V | 0.335 V | 757 ohm | 26.9 ohm | 685 ns | 790 ns |
+| ff_cold | 1.32 V | -40 C | 0.299 V | 0.424 V | 295 ohm | 12.8 ohm | 447 ns | 503 ns |
+| ff_hot | 1.08 V | 85 C | 0.291 V | 0.405 V | 650 ohm | 18.7 ohm | 443 ns | 547 ns |
 
 Written by scripts/datasheet.tcl from build/signoff/lombal. The DC levels and resistances are the high
 range's operating point in the ac bench: the on-resistance of one held-on mixer switch and the output
@@ -102,34 +102,34 @@ specification's.
 
 | row | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 14 dB | 17.03 dB | 17.03 dB | tt | core extracted | met |
-| function | at least 14 dB | 17.03 dB | 15.67 dB | ss_cold | core extracted | met |
-| gain_high | at least 14 dB | 16.55 dB | 14.48 dB | ss_hot | core extracted | met |
-| gain_step_min | at least 10 dB | 11.07 dB | 10.48 dB | ss_cold | core extracted | met |
-| gain_step_max | at most 14 dB | 11.65 dB | 12.01 dB | ff_cold | core extracted | met |
-| s11_high | at most -8 dB | -9.19 dB | -8.60 dB | ss_hot | core extracted | met |
-| s11_low | at most -8 dB | -10.68 dB | -9.36 dB | ss_hot | core extracted | met |
-| nf_high | at most 4.5 dB | 3.36 dB | 4.35 dB | ss_hot | core extracted | met |
-| balance_amplitude | at most 1.5 dB |  | 1.47 dB | ff_hot sample 4 | core extracted | met |
-| balance_phase | at most 10 deg |  | 9.40 deg | ss_cold sample 12 | core extracted | met |
-| k_high | at least 1 | 38.73 | 28.92 | ff_hot | core extracted | met |
+| function_typical | at least 14 dB | 17.02 dB | 17.02 dB | tt | core extracted | met |
+| function | at least 14 dB | 17.02 dB | 15.67 dB | ss_cold | core extracted | met |
+| gain_high | at least 14 dB | 16.49 dB | 14.40 dB | ss_hot | core extracted | met |
+| gain_step_min | at least 10 dB | 11.28 dB | 10.64 dB | ss_hot | core extracted | met |
+| gain_step_max | at most 14 dB | 11.47 dB | 11.86 dB | ff_cold | core extracted | met |
+| s11_high | at most -8 dB | -9.20 dB | -8.61 dB | ss_hot | core extracted | met |
+| s11_low | at most -8 dB | -10.65 dB | -9.31 dB | ss_hot | core extracted | met |
+| nf_high | at most 4.5 dB | 3.37 dB | 4.37 dB | ss_hot | core extracted | met |
+| balance_amplitude | at most 1.5 dB |  | 1.43 dB | ff_hot sample 4 | core extracted | met |
+| balance_phase | at most 10 deg |  | 8.87 deg | ss_cold sample 20 | core extracted | met |
+| k_high | at least 1 | 38.83 | 28.99 | ff_hot | core extracted | met |
 | delta_high | at most 1 | 0.79 | 0.84 | ss_hot | core extracted | met |
-| k_low | at least 1 | 600.52 | 410.65 | ff_hot | core extracted | met |
+| k_low | at least 1 | 537.79 | 388.90 | ff_hot | core extracted | met |
 | delta_low | at most 1 | 0.77 | 0.82 | ss_hot | core extracted | met |
 | startup_10ns | 0.95 to 1.05 | 1.00 | 1.00 | ss_cold | core extracted | met |
 | startup_10us | 0.95 to 1.05 | 1.00 | 1.00 | ff_hot | core extracted | met |
 | power_high | at most 25 mW | 24.18 mW | 24.18 mW | tt | core extracted | met |
-| iip3_high | at least -12 dBm | 4.04 dBm | -1.07 dBm | ff_hot | model | met |
+| iip3_high | at least -12 dBm | 4.04 dBm | -1.01 dBm | ff_hot | model | met |
 | model_gain | at most 1 dB | 0.00 dB | 0.02 dB | ff_hot | model | met |
 | nf_1ghz | at most 3.2 dB | 2.90 dB | 2.90 dB | tt | core extracted | met, stretch |
-| iip2_high | at least 25 dBm |  | 13.69 dBm | tt sample 16 | model | missed, stretch, gates nothing |
+| iip2_high | at least 25 dBm |  | 13.41 dBm | tt sample 6 | model | missed, stretch, gates nothing |
 | mixer_load | at least 2 | 2.00 | 2.00 | tt | core extracted | met |
-| model_gain_high | at least 14 dB | 16.54 dB | 14.48 dB | ss_hot | model | met |
+| model_gain_high | at least 14 dB | 16.49 dB | 14.40 dB | ss_hot | model | met |
 | startup_dead | 0.95 to 1.05 | 1.01 | 1.02 | ss_hot | core extracted | met |
-| balance_low_amplitude | at most 1.5 dB |  | 2.59 dB | ss_hot sample 12 | core extracted | missed, pending |
-| balance_low_phase | at most 10 deg |  | 11.30 deg | ss_hot sample 3 | core extracted | missed, pending |
+| balance_low_amplitude | at most 1.5 dB |  | 0.71 dB | tt sample 12 | core extracted | met |
+| balance_low_phase | at most 10 deg |  | 3.72 deg | ss_hot sample 3 | core extracted | met |
 
-Written by scripts/datasheet.tcl from build/signoff/lombal, a run of signoff 1.6c with the verdict OPEN.
+Written by scripts/datasheet.tcl from build/signoff/lombal, a run of signoff 1.6c with the verdict PASS.
 Every figure is rounded to two decimals. The tt column gives the value at tt without mismatch, so it is
 blank for a row judged on mismatch samples alone. Worst, where and status are as signoff judged the row.
 The rows mixer_load, model_gain_high, startup_dead, balance_low_amplitude and balance_low_phase are the
@@ -137,14 +137,14 @@ project's own, outside the locked limits.
 
 <!-- end of performance table -->
 
-nf_high is 4.35 dB at ss_hot, with the source at 290 K: the noise bench's source resistor is noiseless
+nf_high is 4.37 dB at ss_hot, with the source at 290 K: the noise bench's source resistor is noiseless
 and its 4kTR at 290 K is added in the post script. balance_amplitude and balance_phase judge the
-specification's balance row in the high range, with 0.03 dB to spare at ff_hot. The row names no range,
-and balance_low_amplitude and balance_low_phase hold it to the low range, where it fails: 2.59 dB and
-11.30 degrees at ss_hot. iip3_high
-is a model figure. The transistor two-tone of `make twotone` gives 4.78 dBm at tt on this revision against
-the model's 4.04 dBm, and the same bench at the other corners puts the model 0.42 to 0.50 dB from the
-transistors, -1.54 dBm on the transistors at ff_hot (doc/model.md).
+specification's balance row in the high range, with 0.07 dB to spare at ff_hot. The row names no range,
+and balance_low_amplitude and balance_low_phase hold it to the low range: at most 0.71 dB and 3.72
+degrees there. iip3_high
+is a model figure. The transistor two-tone of `make twotone` gives 4.82 dBm at tt on this revision against
+the model's 4.04 dBm, and the same bench at the other corners puts the model 0.32 to 0.52 dB from the
+transistors, -1.45 dBm on the transistors at ff_hot (doc/model.md).
 
 The drawn core measures 29,825 um2 and passes DRC and LVS in `signoff run signoff/lombal_core.toml`.
 
@@ -184,7 +184,7 @@ isolated-well junctions), feeds rf_in through an AC-coupled
 source, and starts the beta-multiplier reference in its running state with
 `.nodeset v(X.xref.pg)={vdd-0.4} v(X.xref.nb)=0.4 v(X.xref.sx)={vdd}`, X being the instance name.
 `make example` does all of this for tests/cases/lombal_example.sch and prints its gain at 1 GHz
-(17.06 dB at tt in `make example` on this revision, with the schematic core).
+(17.05 dB at tt in `make example` on this revision, with the schematic core).
 
 For system simulation, the Verilog-A model (doc/model.md) covers less than the IP. It has four pins
 (rfin, vss, out_p, out_n) against the symbol's 14. Its input is the pin RFIN ahead of the pad, with the pad
@@ -196,13 +196,11 @@ supply, bias, range pin or baseband nodes.
 
 ## Open
 
-- The low range fails the balance row: its outputs are 2.59 dB and 11.30 degrees apart at ss_hot in the
-  worst of 20 mismatch samples, against 1.5 dB and 10 degrees (balance_low rows above).
-- The range step misses 10 dB at the two crossings of slow devices with low resistors (9.39 dB at
+- The range step misses 10 dB at the crossing of slow devices with low resistors at -40 C (9.70 dB at
   ss_lowrc_cold), outside the locked corners (doc/crossings.md).
-- With the core's wire resistance extracted as well, gain falls 0.31 to 0.85 dB and the step 0.31 to
-  0.71 dB below the figures above, NF rises 0.30 to 0.47 dB, and gain_high (13.89 dB) and nf_high
-  (4.81 dB) miss at ss_hot (`make rc`, doc/crossings.md). CI extracts capacitance only.
+- With the core's wire resistance extracted as well, gain falls 0.32 to 0.85 dB and the step 0.38 to
+  0.77 dB below the figures above, NF rises 0.30 to 0.48 dB, and gain_high (13.81 dB) and nf_high
+  (4.84 dB) miss at ss_hot (`make rc`, doc/crossings.md). CI extracts capacitance only.
 - Only the core is drawn. The model covers the high range alone.
 - The outputs take 0.44 to 0.79 us after a range change to return within 5 mV of their operating point
   (operating points above), longer than the function bench waits before its low-range reading.

@@ -347,3 +347,24 @@ read about 0.15 dB high: 4.498 dB at ss_hot, where the source at 290 K gives 4.3
 (`signoff sim signoff/lombal.toml noise --corner ss_hot`). The source resistor in the noise bench is
 now noiseless (noisy=0) and the post script adds the source's 4kT Rs at 290 K: F = 1 + v_n^2 / (4kT Rs).
 Every NF figure in this file above this entry was read with the 317 K source.
+
+## Low-range balance
+With the range pin low the outputs were 2.59 dB and 11.30 degrees apart at ss_hot over 20 samples
+(2.08 dB and 10.98 degrees at tt). The branch ratio at 0.1 GHz was within 0.1 to 0.5 dB of the high
+range's at every corner, so the loads and switches kept their DC ratio; the fault was at 1 GHz. Both
+trims were 0.8 pF behind 12 um switches of about 50 ohm: on out_cg (about 90 ohm in the low range) that
+trim gave a time constant near the high range's but a lossy one, so the CG branch fell 1.4 dB from 0.1
+to 1 GHz, and on out_cs (about 23 ohm) it gave 26 ps against 40 ps in the high range (scratch probe
+currents on the two nodes in `signoff sim --schematic` at five corners). Tried in scratch schematic
+copies: trims of 0.5 and 1.3 pF behind switches of 36 and 60 um balanced the low range within 0.5 dB
+and 1.7 degrees but cost 0.3 dB of gain_high at ss_hot through the off switches' drains; a smaller Ct1
+and a larger Ct2 behind the 12 um switches cost nothing in the high range, but dropped the step at
+0.4 GHz by 0.15 dB. Drawn with Ct1 0.4 pF, Ct2 1.0 pF and range switches of 54.4 and 204 um (to raise the
+step at 0.4 GHz again), the low range held 0.76 dB and 3.3 degrees, but the step fell to 10.01 dB at
+ss_hot at 2.5 GHz: on the extracted core the high range falls 2.1 dB over the band there, and Ct2
+behind the 70 ohm of its switch at ss_hot stops acting as a capacitor above about 2 GHz. Fix: Ct1 0.5 pF behind 12 um, Ct2 1.3 pF behind 18 um
+(a 24 um switch held the step at 10.77 dB but took 0.12 dB of gain_high with resistance at ss_hot),
+range switches of 51 and 204 um, which leave each branch about 40% PMOS channel in its low-range load.
+The low range now holds 0.71 dB and 3.72 degrees; gain_high at ss_hot went from 14.48 to 14.40 dB and
+nf_high from 4.35 to 4.37 dB; the step holds 10.64 to 11.86 dB and the crossing step at ss_lowrc_cold
+rose from 9.39 to 9.70 dB (`signoff run signoff/lombal.toml`, `make crossings`, `make rc`).

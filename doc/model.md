@@ -66,24 +66,24 @@ These are model figures, each from the model bench's log at its corner (build/si
 
 | corner | iip3_high | model gain at 1 GHz | transistor gain at 1 GHz | gain_error | largest difference, 0.4 to 2.5 GHz | model_gain_high | k3, p and n |
 |---|---|---|---|---|---|---|---|
-| tt | 4.04 dBm | 17.03 dB | 17.03 dB | 0.000 dB | 0.018 dB at 0.45 GHz | 16.54 dB | -2.19, -0.14 1/V^2 |
-| ss_cold | 1.31 dBm | 15.70 dB | 15.68 dB | 0.019 dB | 0.023 dB at 0.70 GHz | 15.11 dB | -3.92, -0.78 1/V^2 |
-| ss_hot | -0.13 dBm | 15.97 dB | 15.97 dB | 0.006 dB | 0.019 dB at 0.55 GHz | 14.48 dB | -5.30, -1.38 1/V^2 |
-| ff_cold | 7.62 dBm | 17.84 dB | 17.84 dB | 0.008 dB | 0.031 dB at 0.55 GHz | 17.84 dB | -1.00, 0.06 1/V^2 |
-| ff_hot | -1.07 dBm | 16.78 dB | 16.76 dB | 0.021 dB | 0.028 dB at 0.70 GHz | 16.48 dB | -3.26, -2.30 1/V^2 |
+| tt | 4.04 dBm | 17.03 dB | 17.03 dB | 0.000 dB | 0.017 dB at 0.45 GHz | 16.49 dB | -2.19, -0.14 1/V^2 |
+| ss_cold | 1.32 dBm | 15.70 dB | 15.68 dB | 0.018 dB | 0.024 dB at 0.70 GHz | 15.06 dB | -3.95, -0.76 1/V^2 |
+| ss_hot | -0.10 dBm | 15.96 dB | 15.96 dB | 0.006 dB | 0.019 dB at 0.55 GHz | 14.40 dB | -5.31, -1.38 1/V^2 |
+| ff_cold | 7.58 dBm | 17.84 dB | 17.84 dB | 0.008 dB | 0.030 dB at 0.55 GHz | 17.84 dB | -1.00, 0.06 1/V^2 |
+| ff_hot | -1.01 dBm | 16.77 dB | 16.75 dB | 0.021 dB | 0.028 dB at 0.70 GHz | 16.42 dB | -3.27, -2.29 1/V^2 |
 
 iip3_high (at least -12 dBm), model_gain (at most 1 dB) and the project's own row model_gain_high (the
 model's lowest gain over the band, at least 14 dB as gain_high) hold at every corner. With the top-level
-wire loads in the chain deck the model is within 0.031 dB of the transistors everywhere from 0.4 to
+wire loads in the chain deck the model is within 0.030 dB of the transistors everywhere from 0.4 to
 2.5 GHz, where it was 0.39 to 0.55 dB high near 2.4 GHz without them. The stretch row iip2_high (at
 least 25 dBm over the mismatch run) is missed at tt (the worst sample is in the performance table of the
-datasheet): the nominal second-order terms of the two branches differ (k2 -1.95 and -1.42 1/V at tt), so
+datasheet): the nominal second-order terms of the two branches differ (k2 -1.94 and -1.47 1/V at tt), so
 the differential output keeps an IM2 product without any mismatch.
 
 When a cubic over a quartic puts a pole right of the axis, or the input admittance turns active far out
 of band in a mismatch sample, the bench tries the lower orders as well and keeps the stable, passive fit
-with the least residual. On this revision the ss_cold n branch and the ss_hot p branch take a cubic over a
-cubic.
+with the least residual. On this revision the ss_cold n branch and the ss_hot and ff_hot p branches take a cubic
+over a cubic.
 
 ## Check against the transistors
 
@@ -94,17 +94,17 @@ revision the bench was run at all five corners with `signoff sim aids/lombal_aid
 
 | corner | transistors | model | model less transistors |
 |---|---|---|---|
-| tt | 4.78 dBm | 4.04 dBm | -0.74 dB |
-| ss_cold | 0.85 dBm | 1.31 dBm | 0.46 dB |
-| ss_hot | 0.37 dBm | -0.13 dBm | -0.50 dB |
-| ff_cold | 7.20 dBm | 7.62 dBm | 0.42 dB |
-| ff_hot | -1.54 dBm | -1.07 dBm | 0.47 dB |
+| tt | 4.82 dBm | 4.04 dBm | -0.77 dB |
+| ss_cold | 0.88 dBm | 1.32 dBm | 0.45 dB |
+| ss_hot | 0.42 dBm | -0.10 dBm | -0.52 dB |
+| ff_cold | 7.26 dBm | 7.58 dBm | 0.32 dB |
+| ff_hot | -1.45 dBm | -1.01 dBm | 0.44 dB |
 
 The worst corner of the row, ff_hot, is the same for the model and the transistors, and the transistors
 hold iip3_high there with 10.5 dB to spare. We took the tt difference apart with scratch runs on the
 revision before the core's last two rewirings (commit bf7d7d2), where it was -0.73 dB; the rewirings,
 which read out_cs at its load, widen the low-range paths and feed the cascode gates from both ends,
-moved it by 0.01 dB:
+and this revision's range switches and trims moved it by 0.04 dB:
 
 - Gain. The model's two-tone fundamental is 51.38 mV against the transistors' 51.40 mV, 0.003 dB apart,
   so no part of the difference comes from the gain. The 0.64 dB excess found at review came from the
@@ -147,7 +147,7 @@ build/signoff/), for example:
     pre_osdi build/model/lombal.osdi
     .endc
     nlna rfin 0 out_p out_n lombal_model
-    .model lombal_model lombal b0_p=3.74246 ... d3=0.0184119
+    .model lombal_model lombal b0_p=3.74462 ... d3=0.0184007
 
 The model covers the high range only, holds no noise, and is fitted for drive levels up to about -20 dBm
 available at the pin.
