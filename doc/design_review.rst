@@ -338,3 +338,20 @@ they name another run.
      - minor
      - Restated: each baseband capacitor of the double-balanced mixer is reached half the period, so the pole is 1/(2 pi 2 (Ron + Rout) 2 pF), 51 MHz at ss_hot with Ron 757 ohm and Rout 27 ohm from the ac operating point (datasheet, operating points), over twice a 20 MHz channel. Beside the devices and in the datasheet.
      - cells/lombal_mixer.sch; the datasheet pin notes.
+
+Found after the review, with the conditions of the specification beyond the sign-off corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - At 1.32 V and 85 C the high-range outputs are 1.69 dB apart (ff, worst of 20 samples): the bias current follows the supply and the CS branch gains more from it.
+     - serious
+     - Not fixed after three attempts (doc/failures.md); pending.
+     - own row ``balance_hot_amplitude``.

@@ -46,12 +46,20 @@ most 0.71 dB (tt) and 3.72 degrees (ss_hot) apart over 20 samples. The low range
 branch ratio because each trim capacitor sets its node's low-range time constant near its high-range
 one (Ct2 is 2.6 times Ct1, as out_cs has about a quarter of out_cg's load in either range) and the two
 range switches leave the same share, about 40%, of PMOS channel in each branch's low-range load.
+The specification's corners and mismatch cover 1.08 to 1.32 V and -40 to 85 C, and no sign-off corner is
+hot at 1.32 V, so the own rows balance_hot_amplitude and balance_hot_phase hold the balance row in the
+high range at 1.32 V and 85 C with the devices and passives of tt, ss_hot and ff_hot. The phase holds
+(8.46 degrees at worst), but the amplitude fails: 1.69 dB with ff devices (sample 4), 1.65 dB at tt and
+1.60 dB at ss_hot, because the bias current rises about 20% from 1.08 to 1.32 V there and the CS branch
+gains more from it than the CG branch. The row stands on the pending list after three attempts
+(doc/failures.md).
 
 nf_high is 4.37 dB at ss_hot. The noise bench takes the source at 290 K as the row states: its source
 resistor is noiseless and meas/post_noise.tcl adds the source's 4kTR at 290 K, because ngspice 45 gives
 a resistor written with temp=16.85 the noise of 317 K at every corner. The margin on balance_amplitude
 (0.07 dB at ff_hot) is small, and the power at tt uses 24.2 of the 25 mW, so the 3 mW planned for the
-LO drive are not free. Both configurations end in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
+LO drive are not free. signoff/lombal.toml ends in SIGNOFF OPEN, with balance_hot_amplitude as its only open item, and
+signoff/lombal_core.toml in SIGNOFF PASS. The drawn core is judged on its own in `signoff run
 signoff/lombal_core.toml`: zero DRC markers, an LVS match, 29,825 um2 and 809 fF of extracted wiring,
 and the locked step row on the extracted core. The three planted faults are caught: the start-up
 injector removed (startup_dead misses at every corner), the follower gate feed wired to vb_sink in

@@ -128,12 +128,14 @@ specification's.
 | startup_dead | 0.95 to 1.05 | 1.01 | 1.02 | ss_hot | core extracted | met |
 | balance_low_amplitude | at most 1.5 dB |  | 0.71 dB | tt sample 12 | core extracted | met |
 | balance_low_phase | at most 10 deg |  | 3.72 deg | ss_hot sample 3 | core extracted | met |
+| balance_hot_amplitude | at most 1.5 dB |  | 1.69 dB | ff_hot temp=85 vdd=1.32 sample 4 | core extracted | missed, pending |
+| balance_hot_phase | at most 10 deg |  | 8.46 deg | ss_hot temp=85 vdd=1.32 sample 20 | core extracted | met |
 
-Written by scripts/datasheet.tcl from build/signoff/lombal, a run of signoff 1.6c with the verdict PASS.
+Written by scripts/datasheet.tcl from build/signoff/lombal, a run of signoff 1.6c with the verdict OPEN.
 Every figure is rounded to two decimals. The tt column gives the value at tt without mismatch, so it is
 blank for a row judged on mismatch samples alone. Worst, where and status are as signoff judged the row.
-The rows mixer_load, model_gain_high, startup_dead, balance_low_amplitude and balance_low_phase are the
-project's own, outside the locked limits.
+The rows mixer_load, model_gain_high, startup_dead, balance_low_amplitude, balance_low_phase,
+balance_hot_amplitude and balance_hot_phase are the project's own, outside the locked limits.
 
 <!-- end of performance table -->
 
@@ -141,7 +143,9 @@ nf_high is 4.37 dB at ss_hot, with the source at 290 K: the noise bench's source
 and its 4kTR at 290 K is added in the post script. balance_amplitude and balance_phase judge the
 specification's balance row in the high range, with 0.07 dB to spare at ff_hot. The row names no range,
 and balance_low_amplitude and balance_low_phase hold it to the low range: at most 0.71 dB and 3.72
-degrees there. iip3_high
+degrees there. balance_hot_amplitude and balance_hot_phase hold it in the high range at 1.32 V and
+85 C, inside the specification's conditions but at no sign-off corner: the balance row fails there in
+amplitude, 1.69 dB with ff devices, while the phase holds. iip3_high
 is a model figure. The transistor two-tone of `make twotone` gives 4.82 dBm at tt on this revision against
 the model's 4.04 dBm, and the same bench at the other corners puts the model 0.32 to 0.52 dB from the
 transistors, -1.45 dBm on the transistors at ff_hot (doc/model.md).
@@ -196,6 +200,9 @@ supply, bias, range pin or baseband nodes.
 
 ## Open
 
+- The balance row fails at 1.32 V and 85 C: the outputs are up to 1.69 dB apart there with ff devices
+  and low passives (1.65 dB at tt, 1.60 dB with ss devices and high passives), in the worst of 20
+  mismatch samples, against 1.5 dB. The phase holds (8.46 degrees at worst).
 - The range step misses 10 dB at the crossing of slow devices with low resistors at -40 C (9.70 dB at
   ss_lowrc_cold), outside the locked corners (doc/crossings.md).
 - With the core's wire resistance extracted as well, gain falls 0.32 to 0.85 dB and the step 0.38 to

@@ -368,3 +368,36 @@ range switches of 51 and 204 um, which leave each branch about 40% PMOS channel 
 The low range now holds 0.71 dB and 3.72 degrees; gain_high at ss_hot went from 14.48 to 14.40 dB and
 nf_high from 4.35 to 4.37 dB; the step holds 10.64 to 11.86 dB and the crossing step at ss_lowrc_cold
 rose from 9.39 to 9.70 dB (`signoff run signoff/lombal.toml`, `make crossings`, `make rc`).
+
+## Balance at 1.32 V and 85 C (three attempts)
+In the high range at 1.32 V and 85 C, which no sign-off corner covers, the outputs are 1.69 dB apart
+with ff devices and low passives (sample 4 of 20), 1.65 dB at tt and 1.60 dB with ss devices and high
+passives (`signoff run signoff/lombal.toml`, rows balance_hot_amplitude and balance_hot_phase). From
+1.08 to 1.32 V at 85 C the reference current rises 14% (the pair's MN2 takes the whole supply change
+on its drain at L 0.13 um) and the PMOS mirrors add 5%, and with it the CS branch gains 1.17 dB and the
+CG branch 0.89 dB, because the CG's own output resistance, about 1.2 kohm at ff_hot, shunts R1 and falls
+as the current rises. Held at its 1.08 V current in a scratch copy of the top level, the reference left
+1.04 dB without mismatch at 1.32 V and 85 C (ff), against 1.45 dB. The attempts, each in scratch copies
+with `signoff sim` on the extracted core unless stated:
+1. The reference pair at L 0.26 um with twice the width: the current rose 11% over the supply range in
+   place of 14% and the nominal imbalance at 1.32 V and 85 C fell to 1.18 to 1.29 dB, but gain_high at
+   ss_cold fell to 13.95 dB, the case of R23 (a longer pair tracks the core's gm poorly at -40 C). MN2
+   alone at L 0.26 um turns the reference into a threshold-difference one: with 8 um units it gave
+   170 uA at ss_cold against 173 uA at tt, twice the intended current. A cascode on MN2 does not fit:
+   at ss_cold nb sits at 0.61 V and pg at 0.625 V (schematic operating point).
+2. R1 of 18 units, drawn (DRC and LVS of lombal_core pass in a scratch work tree), to bring the CG
+   branch up to the CS branch: worse, 1.75 dB at 1.32 V and 85 C (ff, sample 4), and at ff_hot itself
+   balance_amplitude 1.69 dB and balance_phase 10.1 degrees at ss_cold: the extra drop takes the CG's
+   Vds and its output resistance at ff_hot, and the slower out_cg turns the phase.
+3. The spread over the mismatch samples, found by setting mm_ok=0 block by block in scratch netlists
+   (20 samples at 1.32 V and 85 C, ff, schematic): with the reference pair's mismatch off the spread fell
+   from 0.15 to 0.094 dB and the worst from 1.75 to 1.55 dB; no other block moved it much. The pair's
+   mismatch moves the reference current, which the balance follows as it follows the supply. A pair
+   twice as wide at twice the current (26 diode and return units, Rref units 24.6 um long) left the worst
+   at 1.67 dB (ff), 1.75 dB (tt) and 1.73 dB (ss_hot): no gain that 20 draws can show.
+Also tried: 34 CS mirror units in place of 36 lowered the nominal imbalance to 1.18 to 1.23 dB, but the
+worst of 20 stayed at 1.61 dB and gain_high at ss_hot fell by 0.18 dB, which the wiring-resistance run
+would lose as well. What the row needs is a bias current that does not follow the supply within 1.08 V
+of headroom, or a CG branch whose gain goes with gm as the cascoded CS branch's does; a CG cascode needs
+about 0.25 V more over the CG at ff_hot, which would leave R1 about 10 units. The row stands in
+signoff/pending with 1.69 dB.
