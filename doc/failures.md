@@ -383,8 +383,13 @@ with `signoff sim` on the extracted core unless stated:
    place of 14% and the nominal imbalance at 1.32 V and 85 C fell to 1.18 to 1.29 dB, but gain_high at
    ss_cold fell to 13.95 dB, the case of R23 (a longer pair tracks the core's gm poorly at -40 C). MN2
    alone at L 0.26 um turns the reference into a threshold-difference one: with 8 um units it gave
-   170 uA at ss_cold against 173 uA at tt, twice the intended current. A cascode on MN2 does not fit:
-   at ss_cold nb sits at 0.61 V and pg at 0.625 V (schematic operating point).
+   170 uA at ss_cold against 173 uA at tt, twice the intended current. A cascode on MN2, its gate held
+   by a diode and a 38 kohm resistor fed from one mirror unit, with the start-up injecting into that
+   gate as well, settled at a second operating point with MN2 in triode and 7 to 104 uA at the corners,
+   where 69 to 171 uA are intended (scratch schematic runs at 1.08 and 1.32 V); a gate shift of Iref
+   times a resistor cannot serve the 2.5 to 1 spread of the constant-gm current within the headroom
+   (at ss_cold nb sits at 0.61 V and pg at 0.625 V), and PMOS mirrors at L 1 um took the rise over the
+   supply only from 19.5 to 17.9%.
 2. R1 of 18 units, drawn (DRC and LVS of lombal_core pass in a scratch work tree), to bring the CG
    branch up to the CS branch: worse, 1.75 dB at 1.32 V and 85 C (ff, sample 4), and at ff_hot itself
    balance_amplitude 1.69 dB and balance_phase 10.1 degrees at ss_cold: the extra drop takes the CG's
