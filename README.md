@@ -137,9 +137,7 @@ capacitor is reached half the period, so its pole, 1/(2 pi 2 (Ron + Rout) 2 pF) 
 27 ohm, is 51 MHz at ss_hot,
 over twice a 20 MHz baseband channel. A wider switch would only load the followers more. The followers
 are sized for an I and a Q switch conducting together on each output, which is what a 50% quadrature
-LO presents. A non-overlapping 25% LO loads each output with one switch at a time and
-gives about 1.4 dB more gain at 2.5 GHz. That figure is from one `signoff sim` of the ac bench at tt on
-the first landing's schematic, with lo_qp held at 0 in a local copy of the bench LO that was not kept.
+LO presents. A non-overlapping 25% LO loads each output with one switch at a time.
 
 ## Layout of the project
 

@@ -60,7 +60,7 @@ The receiver designer sets the following around the IP:
 
 - rf_in sits at the CG sources' DC (table below), so the source must be AC-coupled. The benches use a
   series capacitor of 50 pF in transients and 1 uF in small-signal runs. With 50 pF the loss at 0.4 GHz
-  is under 0.03 dB into the matched input.
+  is under 0.03 dB into an ideal 50 ohm load; the IP's input is capacitive there and loses more.
 - out_p and out_n carry the DC of the table below to the mixer's RF terminals, which the mixer's own
   switches and baseband capacitors take without coupling.
 - hi_gain is a static CMOS level. After it changes, the follower gates step with the core's load nodes
