@@ -402,7 +402,9 @@ with `signoff sim` on the extracted core unless stated:
    at 1.67 dB (ff), 1.75 dB (tt) and 1.73 dB (ss_hot): no gain that 20 draws can show.
 Also tried: 34 CS mirror units in place of 36 lowered the nominal imbalance to 1.18 to 1.23 dB, but the
 worst of 20 stayed at 1.61 dB and gain_high at ss_hot fell by 0.18 dB, which the wiring-resistance run
-would lose as well. What the row needs is a bias current that does not follow the supply within 1.08 V
+would lose as well. The CG units and their replica at L 0.16 um, for more output resistance, left
+1.44 dB without mismatch at 1.32 V and 85 C (ff) against 1.42 dB, and raised ff_hot's from 1.13 to
+1.21 dB (scratch schematic runs). What the row needs is a bias current that does not follow the supply within 1.08 V
 of headroom, or a CG branch whose gain goes with gm as the cascoded CS branch's does; a CG cascode needs
 about 0.25 V more over the CG at ff_hot, which would leave R1 about 10 units. The row stands in
 signoff/pending with 1.69 dB.
