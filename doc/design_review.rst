@@ -351,7 +351,7 @@ Found after the review, with the conditions of the specification beyond the sign
      - Fix
      - Covered by
    * - R42
-     - At 1.32 V and 85 C the high-range outputs are 1.69 dB apart (ff, worst of 20 samples): the bias current follows the supply and the CS branch gains more from it.
+     - At 1.32 V and 85 C the outputs are 1.69 dB apart (ff, 20 samples): the bias follows the supply and the CS branch gains more from it.
      - serious
      - Not fixed after three attempts (doc/failures.md); pending.
      - own row ``balance_hot_amplitude``.

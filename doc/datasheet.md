@@ -140,13 +140,21 @@ balance_hot_amplitude and balance_hot_phase are the project's own, outside the l
 <!-- end of performance table -->
 
 nf_high is 4.37 dB at ss_hot, with the source at 290 K: the noise bench's source resistor is noiseless
-and its 4kTR at 290 K is added in the post script. balance_amplitude and balance_phase judge the
-specification's balance row in the high range, with 0.07 dB to spare at ff_hot. The row names no range,
-and balance_low_amplitude and balance_low_phase hold it to the low range: at most 0.71 dB and 3.72
-degrees there. balance_hot_amplitude and balance_hot_phase hold it in the high range at 1.32 V and
-85 C, inside the specification's conditions but at no sign-off corner: the balance row fails there in
-amplitude, 1.69 dB with ff devices, while the phase holds. iip3_high
-is a model figure. The transistor two-tone of `make twotone` gives 4.82 dBm at tt on this revision against
+and its 4kTR at 290 K is added in the post script.
+
+The specification's balance row (1.5 dB and 10 degrees at 1 GHz, worst of 20 mismatch samples) names
+no range, so three pairs of rows in the performance table judge it (figures from the same run):
+
+| rows | range | conditions | worst amplitude | worst phase |
+|---|---|---|---|---|
+| balance_amplitude, balance_phase | high | the five corners | 1.43 dB, met | 8.87 deg, met |
+| balance_low_amplitude, balance_low_phase | low | the five corners | 0.71 dB, met | 3.72 deg, met |
+| balance_hot_amplitude, balance_hot_phase | high | tt, ss_hot and ff_hot devices and passives at 1.32 V and 85 C | 1.69 dB, missed | 8.46 deg, met |
+
+The balance row fails in the high range at 1.32 V and 85 C, inside the specification's conditions but
+at no sign-off corner. balance_amplitude has 0.07 dB to spare at ff_hot.
+
+iip3_high is a model figure. The transistor two-tone of `make twotone` gives 4.82 dBm at tt on this revision against
 the model's 4.04 dBm, and the same bench at the other corners puts the model 0.32 to 0.52 dB from the
 transistors, -1.45 dBm on the transistors at ff_hot (doc/model.md).
 
