@@ -386,7 +386,8 @@ with `signoff sim` on the extracted core unless stated:
    170 uA at ss_cold against 173 uA at tt, twice the intended current. A cascode on MN2, its gate held
    by a diode and a 38 kohm resistor fed from one mirror unit, with the start-up injecting into that
    gate as well, settled at a second operating point with MN2 in triode and 7 to 104 uA at the corners,
-   where 69 to 171 uA are intended (scratch schematic runs at 1.08 and 1.32 V); a gate shift of Iref
+   where 69 to 171 uA are intended (scratch schematic runs at 1.08 and 1.32 V), and a diode of 1 by 2 um
+   in place of the diode and resistor gave 6 to 19 uA; a gate shift of Iref
    times a resistor cannot serve the 2.5 to 1 spread of the constant-gm current within the headroom
    (at ss_cold nb sits at 0.61 V and pg at 0.625 V), and PMOS mirrors at L 1 um took the rise over the
    supply only from 19.5 to 17.9%.
