@@ -864,12 +864,16 @@ wire metal5 $w $out_cg_x $rail_y(-1) $out_cg_x $bus_y(out_cg)
 vstack $out_cg_x $bus_y(out_cg) 4 5 $i_r1
 lappend bus_span(out_cg) $out_cg_x
 
+# A trim capacitor of a given side and its switch of w um in nf fingers: the capacitor's half side
+# with its margin, and the switch's finger width, half width, half height and strap reach
+proc trim_geometry {size w nf} {
+    set fw [expr {double($w) / $nf}]
+    list [expr {$size / 2.0 + 0.6}] $fw [expr {$nf * 0.255 + 0.69}] [expr {$fw / 2.0 + 0.77}] \
+        [grid [expr {0.75 * $nf * 0.255}]]
+}
+
 # Ct1 and its switch, left of the array
-set ct_half [expr {$ct1_size / 2.0 + 0.6}]
-set mct_fw [expr {double($mct_w) / $mct_nf}]
-set mct_hx [expr {$mct_nf * 0.255 + 0.69}]
-set mct_hy [expr {$mct_fw / 2.0 + 0.77}]
-set mct_reach [grid [expr {0.75 * $mct_nf * 0.255}]]
+lassign [trim_geometry $ct1_size $mct_w $mct_nf] ct_half mct_fw mct_hx mct_hy mct_reach
 set ct1_x [expr {$ring(left) - 1.2 - $ct_half}]
 # Its top edge stays 4.2 um above the out_cg bus, which lands on its top plate.
 set ct1_y [expr {$bus_y(out_cg) + 4.2 - $ct_half}]
@@ -1037,7 +1041,7 @@ vstack $crel_tab_x $rail_y(1) 5 6
 lappend top_stacks $crel_tab_x
 
 # Ct2 and its switch right of rf_in, reached from the cascode line
-set ct_half [expr {$ct2_size / 2.0 + 0.6}]
+lassign [trim_geometry $ct2_size $mct2_w $mct2_nf] ct_half mct_fw mct_hx mct_hy mct_reach
 set ct2_x [expr {$rf_in_x + $rf_in_w / 2.0 + 1.5 + $ct_half}]
 set ct2_y [expr {$array_y + 4.0 + $ct_half}]
 cap ct2 $ct2_x $ct2_y $ct2_size
@@ -1045,14 +1049,9 @@ set ct2_link [expr {$ct2_x - $ct_half + 2.0}]
 wire metal6 1.64 [expr {[lindex $drain_xs 0] - 0.82}] $drain_y [expr {$ct2_link + 0.82}] $drain_y
 wire metal6 1.64 $ct2_link $drain_y $ct2_link [expr {$ct2_y - $ct_half + 2.0}]
 set ct2_bottom [expr {$ct2_y - $ct_half}]
-# XMCT2 has fingers of its own; the trim-switch sizes below are now its.
-set mct_fw [expr {double($mct2_w) / $mct2_nf}]
-set mct_nf $mct2_nf
-set mct_hy [expr {$mct_fw / 2.0 + 0.77}]
-set mct_reach [grid [expr {0.75 * $mct_nf * 0.255}]]
 set mct2_y [expr {$ct2_bottom - 1.5 - $mct_hy}]
-mos mct2 sg13_lv_nmos $ct2_x $mct2_y $mct_fw $mct_nf $switch_l
-lassign [mos_straps $ct2_x $mct2_y $mct_fw $mct_nf upper bottom 1] mct2_drain mct2_source mct2_gate
+mos mct2 sg13_lv_nmos $ct2_x $mct2_y $mct_fw $mct2_nf $switch_l
+lassign [mos_straps $ct2_x $mct2_y $mct_fw $mct2_nf upper bottom 1] mct2_drain mct2_source mct2_gate
 set tab_y [expr {$ct2_bottom - 0.6}]
 wire metal5 0.84 $ct2_x $tab_y $ct2_x [expr {$ct2_bottom + 0.5}]
 riser $ct2_x $mct2_drain $tab_y 5
